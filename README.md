@@ -1,0 +1,57 @@
+# luflad VGA6
+
+VGA6 is a programmable-gain line driver for SKY130 at 1.8 V. It scales a single-ended signal around a reference VCM by code/64 with a 6-bit current-mode R-2R ladder, and drives an on-chip ADC input (5 pF in parallel with 10 kOhm) from a class-AB output stage. The gain code and a power-down bit are loaded through a three-wire serial port. It runs from an unregulated 1.62 to 1.98 V supply at -40 to 125 C.
+
+Every device is drawn by the project's own generators in `luflad/layout` with klayout.db. The specification is the locked table in `signoff/vga6.limits.toml` (the block) and `signoff/primitives.limits.toml` (the layout primitives).
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make signoff` | Builds every layout and netlist from source, then runs `signoff run signoff/vga6.toml` |
+| `make test` | Builds the layouts and netlists, then runs the tests with pytest |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which is the one list of what is not met yet.
+
+Other targets: `make layout` writes every GDS into `build/gds`, `make netlists` writes the schematics into `build/netlists`, `make schematics` rewrites the committed schematics in `cells/` from their scripts, and `make extract` writes Magic's extracted netlists into `build/extracted`. `make lock` copies the locked specification into the project while you work; CI never calls it.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The sign-off command: the kit's DRC and LVS, extraction, benches, faults |
+| ngspice | Benches and the tests on extracted netlists |
+| Magic, Netgen, KLayout | Called by `signoff` for DRC, extraction and LVS |
+| The SKY130 kit under `$PDK_ROOT` (sky130A) | Device models and rule decks |
+| Python 3.11 | Generators and tests, with klayout 0.30.12, gdstk 1.0.3, numpy 2.4.6, scipy 1.17.1, jinja2 3.1.6 and pytest 9.2.0, as pinned in `pyproject.toml` |
+| make, patch | Builds, and planting the faults of `tests/faults` |
+
+Every pinned package is served by PyPI at the pinned version, so none is replaced.
+
+## Cells
+
+| Cell | Contents | State |
+|---|---|---|
+| `r2r_ladder` | The ladder's 19 sky130_fd_pr__res_high_po_0p69 units of 20 kOhm with a dummy at each end, 2R legs common-centroid, substrate taps on both sides | DRC, LVS and extraction pass |
+
+The ladder's ports are labelled on met1.
+
+| Port | Edge | Description |
+|---|---|---|
+| IN | bottom | Ladder input (VT) |
+| LEG5, LEG3, LEG1 | bottom | Leg ends of bits 5, 3 and 1, to the switches |
+| LEG4, LEG2, LEG0 | top | Leg ends of bits 4, 2 and 0, to the switches |
+| TERM | top | End of the 2R termination, to the always-on gate |
+| VSS | bottom | Substrate taps and dummies |
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `luflad/layout` | Rules, the high_po unit, the resistor row, taps, track routing, cells |
+| `luflad/ladder.py` | Reduction of the ladder's leg currents |
+| `cells/` | SPICE schematics and the scripts that type them out |
+| `benches/` | ngspice decks |
+| `signoff/` | Sign-off configuration, locked limits, pending list |
+| `tests/` | pytest, with fault patches in `tests/faults` |
+| `doc/` | Design review and run records |
