@@ -28,7 +28,7 @@ signoff: layout netlists
 	$(SIGNOFF) run signoff/vga6.toml
 
 test: layout netlists
-	$(PYTHON) -m pytest
+	$(PYTHON) -m pytest -v -s
 
 # Plan studies on the extracted ladder, at tt and 27 C; not run by CI.
 STUDY := build/studies/power_down_path
