@@ -63,7 +63,6 @@ def build(layout, order=ORDER, spacing=0.56):
 
     # Route both sides
     nets = connections()
-    edges = {}
     pin_boxes = {}
     for side in ("top", "bottom"):
         terminals = []
@@ -72,11 +71,11 @@ def build(layout, order=ORDER, spacing=0.56):
             terminals.append(routing.Terminal(nets[name][side], unit.x, pad))
         for box in taps.values():
             terminals.append(routing.Terminal("VSS", (box[0] + box[2]) / 2, box))
-        pins = [port for port in PORTS if any(t.net == port for t in terminals)]
+        pins = [port for port in PORTS if any(terminal.net == port for terminal in terminals)]
         if side == "top":
             pins = [port for port in pins if port != "VSS"]
         start = row.top if side == "top" else row.bottom
-        edges[side], boxes = routing.route_side(canvas, side, terminals, start, pins=pins, outermost=["VSS"])
+        _, boxes = routing.route_side(canvas, side, terminals, start, pins=pins, outermost=["VSS"])
         pin_boxes.update(boxes)
 
     # Label the ports
