@@ -83,7 +83,7 @@ Findings
      - With power-down set at code 63 the legs stay on S, so VIN reaches VOUT through RIN, RF0, the ladder and RF.
      - medium
      - Gate the switch drivers with pd so that every leg leaves S in power-down, keeping the latched code. Check VOUT in power-down at code 63 with VIN at both extremes.
-     - Shown by ``make studies`` (``benches/studies/power_down_path.sp``: extracted ladder, kit resistors, switches as 0 V sources, amplifiers left out, tt, 27 C). VOUT open is 0.2857 x VIN, equal to the hand value 2/7 (VIN through R onto 2R, then 3R onto 2R), and into 10 kOhm to VCM it moves from 0.7566 V to 0.7999 V for VIN from 0.5 V to 1.3 V (43 mV, about 7 LSB), with 42.8 kOhm output resistance. Not built yet: ``luflad:block:vga6_layout``.
+     - Shown by ``make studies`` (``benches/studies/power_down_path.sp``: extracted ladder, kit resistors, switches as 0 V sources, amplifiers left out, tt, 27 C). VOUT open is 0.2857 x VIN, equal to the hand value 2/7 (2/3 VIN behind 2R/3, then RF0 and the ladder, about 2R, onto RC = 2R), and into 10 kOhm to VCM it moves from 0.7566 V to 0.7999 V for VIN from 0.5 V to 1.3 V (43 mV, about 7 LSB), with 42.8 kOhm output resistance. Not built yet: ``luflad:block:vga6_layout``.
    * - DR-14
      - DNL and INL are normalised to the end-point LSB, which removes gain error. RF0 5% low makes VOUT 19.7 mV (3.2 LSB) low at code 63 and VIN = 1.3 V, and no row sees it.
      - medium
