@@ -1,38 +1,70 @@
 # VGA6 build and sign-off
 
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+VENV := .venv
+PINNED := $(VENV)/pinned.stamp
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CELLS := r2r_ladder
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layout netlists schematics extract signoff test studies lock clean
+.PHONY: all venv layout netlists schematics extract signoff test studies lock clean
 
 all: layout netlists
 
-layout:
+# Pins of pyproject.toml, one a line
+define READ_PINS
+import sys, tomllib
+project = tomllib.load(open("pyproject.toml", "rb"))["project"]
+pins = project["dependencies"] + project["optional-dependencies"]["test"]
+loose = [pin for pin in pins if "==" not in pin]
+if loose:
+    sys.exit("make: pyproject.toml must pin each package with ==, not " + ", ".join(loose))
+print("\n".join(pins))
+endef
+export READ_PINS
+
+# Python environment
+venv: $(PINNED)
+
+# Make .venv anew when the pins change, so that no dropped package stays in it.
+# The tree itself is not installed, as it runs from PYTHONPATH.
+$(PINNED): pyproject.toml
+	@echo "make: making $(VENV) from the pins of pyproject.toml"
+	@$(BASE_PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || { \
+	    echo "make: $(VENV) needs Python 3.11, and $(BASE_PYTHON) is $$($(BASE_PYTHON) --version 2>&1). Run make with BASE_PYTHON set to a Python 3.11, such as BASE_PYTHON=python3.11." >&2; exit 1; }
+	@$(BASE_PYTHON) -c 'import ensurepip, venv' 2>/dev/null || { \
+	    echo "make: $(BASE_PYTHON) has no venv module. Install the Debian package python3-venv." >&2; exit 1; }
+	rm -rf $(VENV) && mkdir $(VENV)
+	$(BASE_PYTHON) -c "$$READ_PINS" >$(VENV)/requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r $(VENV)/requirements.txt
+	touch $@
+
+layout: venv
 	$(PYTHON) -m luflad.layout.build --out build/gds $(CELLS)
 
 # Netlists are built apart; signoff's rebuilt check holds cells/ equal to them.
-netlists:
+netlists: venv
 	$(PYTHON) cells/r2r_ladder.py --out build/netlists/r2r_ladder.spice
 
 # Rewrite the committed schematics after a change to their scripts.
-schematics:
+schematics: venv
 	$(PYTHON) cells/r2r_ladder.py
 
-extract: layout netlists
+extract: venv layout netlists
 	$(SIGNOFF) extract signoff/vga6.toml $(CELLS)
 
-signoff: layout netlists
+signoff: venv layout netlists
 	$(SIGNOFF) run signoff/vga6.toml
 
-test: layout netlists
+test: venv layout netlists
 	$(PYTHON) -m pytest -v -s
 
 # Plan studies on the extracted ladder, at tt and 27 C; not run by CI.
 STUDY := build/studies/power_down_path
-studies: extract
+studies: venv extract
 	rm -rf $(STUDY) && mkdir -p $(STUDY)
 	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > $(STUDY)/models.spice
 	echo "set num_threads=1" > $(STUDY)/.spiceinit

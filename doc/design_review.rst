@@ -3,9 +3,9 @@ VGA6 design review
 
 VGA6 scales a signal around VCM by code/64 with a current-mode R-2R ladder whose switches all sit at VX = 0.6 V, between an inverting input stage (A0), a transimpedance output stage (A1) and a follower (A2) that holds the ladder's G node at S. This page is the project's record of every fault that a review of that plan found, what was done about it, and which test or run covers it. Where the covering test is not built yet, the row names the line of ``signoff/pending`` that holds it open.
 
-Rows DR-1 to DR-10 come from the first review of the plan. Rows DR-11 to DR-15 come from a second review, which read the plan and the specification without simulating. Each of those was checked here by the shortest calculation or simulation that would show it, and all five held for the plan.
+Rows DR-1 to DR-10 come from the first review of the plan. Rows DR-11 to DR-15 come from a second review, which read the plan and the specification without simulating. Each of those was checked here by the shortest calculation or simulation that would show it, and all five held for the plan. Rows DR-16 to DR-18 come from a third review of the plan as changed by DR-11 to DR-15, made by one reviewer given only the requirements and the changed plan. DR-16 set R = 10 kOhm, and the ladder is now built at that value.
 
-The five rules of DR-11 to DR-15 change the plan for parts that are not designed yet (bias, static and startup benches, control logic, switch drivers). The changed plan has not had a design review of its own yet, and that review comes before those parts are designed.
+Where a row's covering test is not built yet, it names the open issue whose part will carry it, or says that no open issue builds that part yet. Row B-1 was found here, while the ladder was redrawn, and is not part of the plan's reviews.
 
 Findings
 --------
@@ -48,7 +48,7 @@ Findings
      - Seven benches at 30 points with the mismatch and fault runs cost about 150 core-minutes, past 60 minutes on 2 cores, because every ngspice process loads the models for about 5 s.
      - high
      - Three benches per point, codes changed inside a run, mismatch rows sharing 80 static runs.
-     - The model load time and this issue's sign-off run are recorded in ``doc/runs.md``. The timed run of the whole block is not built yet (``luflad:block:vga6_layout``).
+     - The model load time, the ladder's sign-off run and the tests are recorded in ``doc/runs.md``. The timed run of the whole block is not built yet (``luflad:block:vga6_layout``).
    * - DR-7
      - A constant-gm reference tracks mobility and 1/R^2, so class-A sizes push the hot corner past 400 uA.
      - high
@@ -63,7 +63,7 @@ Findings
      - The step at code 31 to 32 collects switch resistance, the S-to-G offset and unit mismatch, 0.41 to 0.47 LSB worst over 500 samples.
      - medium
      - Wider NMOS switch halves and A2 driven from S.
-     - The ladder alone is measured on its extracted netlist by ``tests/test_r2r_ladder_extracted.py`` (step error at code 31 to 32, without mismatch or switches). The rest is not built yet: ``vga6:spec:gain_step_dnl_mismatch``, ``luflad:mc:500_samples``.
+     - The ladder alone is measured on its extracted netlist with wire resistance by ``tests/test_r2r_ladder_extracted.py`` (DNL and INL of the leg currents within 0.05 LSB, without mismatch or switches). The rest is not built yet: ``vga6:spec:gain_step_dnl_mismatch``, ``luflad:mc:500_samples``.
    * - DR-10
      - In power-down VOUT is not high impedance; it sees RF + RC = 60 kOhm to VSS.
      - low
@@ -72,8 +72,8 @@ Findings
    * - DR-11
      - The typical current cap of 280 uA allows 280 x 1.7 = 476 uA at ss, 125 C, 1.98 V with the resistors low, past the 400 uA limit, and no crossing runs ss with passives low.
      - high
-     - Hold the typical total to 235 uA (400/1.7) unless a flatter reference lowers the factor, and add ss, 125 C, 1.98 V with passives low to the crossings.
-     - Held by the arithmetic above. Not built yet: ``vga6:spec:supply_current``, ``luflad:corners:crossings``, whose reasons carry the rule.
+     - Hold the bias-derived typical total under 200 uA, so that with A1's 30 uA of DC into RF and RC (about 35 uA with the resistors low, DR-16) the worst case is 1.7 x 200 + 35 = 375 uA. Add ss, 125 C, 1.98 V with passives low to the crossings.
+     - Held by the arithmetic above. Not built yet: issue 9 carries it as a design target of the amplifiers and bias (180 uA at tt, 27 C, 1.8 V and 365 uA at every point), then ``vga6:spec:supply_current`` and ``luflad:corners:crossings``, whose reasons carry the rule.
    * - DR-12
      - If vos_mv is printed as a magnitude, mean + 3 sigma is taken over a folded distribution. A zero-mean offset of 3.7 mV sigma (11.1 mV at 3 sigma) folds to a mean of 2.95 mV and a sigma of 2.23 mV, and passes at 9.6 mV.
      - high
@@ -83,7 +83,7 @@ Findings
      - With power-down set at code 63 the legs stay on S, so VIN reaches VOUT through RIN, RF0, the ladder and RF.
      - medium
      - Gate the switch drivers with pd so that every leg leaves S in power-down, keeping the latched code. Check VOUT in power-down at code 63 with VIN at both extremes.
-     - Shown by ``make studies`` (``benches/studies/power_down_path.sp``: extracted ladder, kit resistors, switches as 0 V sources, amplifiers left out, tt, 27 C). VOUT open is 0.2857 x VIN, equal to the hand value 2/7 (2/3 VIN behind 2R/3, then RF0 and the ladder, about 2R, onto RC = 2R), and into 10 kOhm to VCM it moves from 0.7566 V to 0.7999 V for VIN from 0.5 V to 1.3 V (43 mV, about 7 LSB), with 42.8 kOhm output resistance. Not built yet: ``luflad:block:vga6_layout``.
+     - Shown by ``make studies`` at R = 10 kOhm (``benches/studies/power_down_path.sp``: the extracted ladder with wire resistance, each R a parallel pair of kit units, switches as 0 V sources, amplifiers left out, tt, 27 C). VOUT open is 0.2855 x VIN, against the hand value 2/7 = 0.2857 (2/3 VIN behind 2R/3, then RF0 and the ladder, about 2R, onto RC = 2R). Into 10 kOhm to VCM it moves from 0.6589 V to 0.7316 V for VIN from 0.5 V to 1.3 V (73 mV, about 12 LSB), with 21.4 kOhm output resistance. Not built yet: issue 8 draws the gating in the switch bank and holds the current into S with PD high to 10 nA; the check of VOUT is ``luflad:block:vga6_layout``.
    * - DR-14
      - DNL and INL are normalised to the end-point LSB, which removes gain error. RF0 5% low makes VOUT 19.7 mV (3.2 LSB) low at code 63 and VIN = 1.3 V, and no row sees it.
      - medium
@@ -94,3 +94,36 @@ Findings
      - medium
      - Drive SDO from a latch that is transparent while SCLK is low, so that it changes after the falling edge. Test a two-block chain with SCLK delayed.
      - Held by the timing argument. Not built yet: ``vga6:spec:serial_load``.
+   * - DR-16
+     - With R = 20 kOhm the lead capacitors sized for full compensation put signal poles at 4.8 MHz at S (11.1 kOhm, 3 pF) and 4.0 MHz at S0 (13.3 kOhm), inside the bandwidth. The path gives 1.98 MHz at 125 C and 1.57 MHz at the resistor-high crossing.
+     - high
+     - R = 10 kOhm as a parallel pair of 20 kOhm units, which doubles both poles and halves the unit mismatch. Gain-bandwidth of at least 14 MHz for A0 and A1, CF the smallest that gives the phase margin, both signal poles in the bandwidth budget. A1's 30 uA of DC into RF and RC enters the supply budget, and the switches widen to about 160 um to keep Ron/R.
+     - The ladder is built at R = 10 kOhm (38 units, wire resistance extracted) by this project's ladder part, and ``tests/test_r2r_ladder_extracted.py`` holds its leg currents to 0.05 LSB of DNL and INL. Not built yet: issue 8 carries the switches' on-resistance (50 ohm worst) and the capacitance at S, issue 9 the amplifiers' gain-bandwidth (14 MHz), phase margin and the schematic path study at two points, then ``vga6:spec:bandwidth``, ``vga6:spec:gain_peaking`` and ``luflad:corners:crossings``.
+   * - DR-17
+     - A reset rebuilds the circuit, and the static bench needs about 67 of them. At 0.5 s each a static run takes 42 s and CI reaches 172 core-minutes. A reset of a 240-device deck with the kit's models was measured at 0.13 s.
+     - high
+     - Measure the reset on the first extracted signal path. If a static run passes its 14 s share, load the codes through the serial port in one transient for each polarity. Measure code 63 first and last in each run, so that a reset that changed the mismatch sample would show.
+     - Not built yet: no open issue builds the static bench. Its run time goes into ``doc/runs.md`` when it is built, and its rows are those of the static bench in ``signoff/pending`` (``vga6:spec:gain_step_dnl`` and the others).
+   * - DR-18
+     - startup holds VOUT to the 2.5 LSB bound and reads SDO from the shift register, so a stale latch on bit 0 or 1 (1 or 2 LSB) passes serial_load.
+     - medium
+     - After each LOAD, startup reads the labelled latch nets code0 to code5 and pd at VDD/2 and counts any difference from the word. The words 21, 42, 63 and 0 write every bit both ways.
+     - Not built yet: no open issue builds the control logic or the startup bench. ``vga6:spec:serial_load`` holds it open.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 25 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - B-1
+     - The plan builds RIN, RF0 and RF (R) "from four units each" and RS and RC (2R) as two pairs in series, all of 20 kOhm units, so that their mismatch is half a unit's. No series-parallel network of four 20 kOhm units gives 10 kOhm (four in parallel give 5 kOhm, two pairs in series 20 kOhm). R = 10 kOhm needs 2, 5, 7 or 8 units. The ladder is not affected, because its R is a parallel pair by the plan's own table.
+     - medium
+     - Not decided here, as it belongs to the amplifiers' resistors. Two parallel quads in series give 10 kOhm from 8 units with a mismatch of 1/sqrt(8) of a unit's, which meets the offset budget's half, at 8 more units for A0 and 4 more for A1. A parallel pair keeps 2 units per R but has 1/sqrt(2) of a unit's mismatch, not half, which raises the RF-against-RC and RIN-against-RS terms of the offset budget.
+     - Shown by enumerating every series-parallel network of 1 to 8 equal units. Not built yet: issue 9 loads its amplifiers with RF, RC, RF0, RIN and RS, and the offset rows (``vga6:spec:output_offset``) carry the result.

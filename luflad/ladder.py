@@ -3,6 +3,8 @@
 import math
 import re
 
+from luflad import extraction
+
 BITS = 6
 LEGS = [f"ileg{bit}" for bit in range(BITS)]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -70,3 +72,71 @@ def halving_ratios(currents):
     """Each leg's current over the next higher leg's, ideally 0.5."""
     currents = _check(currents)
     return [currents[bit] / currents[bit + 1] for bit in range(BITS - 1)]
+
+
+def linearity(currents):
+    """DNL and INL at each code, in LSB of the end-point line.
+
+    DNL[n] is the step from code n - 1 to n, so DNL[0] is 0; INL[n] is the
+    level's distance from the line through codes 0 and 63.
+    """
+    level = levels(currents)
+    lsb = (level[-1] - level[0]) / (len(level) - 1)
+    dnl = [0.0] + [(level[code] - level[code - 1]) / lsb - 1 for code in range(1, len(level))]
+    inl = [(level[code] - level[0]) / lsb - code for code in range(len(level))]
+    return dnl, inl
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign; the first of equal ones."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to take the worst of")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{value!r} is not a finite number")
+    return max(values, key=abs)
+
+
+def _terminals(device):
+    return device.nodes[:2]
+
+
+def leg_wiring(netlist, port, unit):
+    """Route and head resistance that extraction adds to the 2R leg ending at port.
+
+    The leg is found from its port: the two units on the port's net, then the
+    two units that share their far net. Each unit counts as unit ohm. The
+    units' far ends are tied, so that the ladder node's own wiring is left
+    out. The heads are the wire resistors that end on a unit's terminal
+    (contact slot, li and mcons); the route is the rest, from the port to
+    the units' met1 pads. Returns (route, heads) in ohm.
+    """
+    wires = netlist.wires
+    port_net = extraction.net_of(wires, port)
+    outer = [device for device in netlist.devices if set(_terminals(device)) & port_net]
+    if len(outer) != 2:
+        raise ValueError(f"{port} reaches {len(outer)} units, a 2R leg has 2")
+    middle = [node for device in outer for node in _terminals(device) if node not in port_net]
+    middle_net = extraction.net_of(wires, middle[0])
+    if len(middle) != 2 or middle[1] not in middle_net:
+        raise ValueError(f"the units on {port} do not share a middle net")
+    inner = [device for device in netlist.devices
+             if device not in outer and set(_terminals(device)) & middle_net]
+    if len(inner) != 2:
+        raise ValueError(f"the middle net of {port} reaches {len(inner)} more units, a 2R leg has 2")
+    far = [node for device in inner for node in _terminals(device) if node not in middle_net]
+    if len(far) != 2:
+        raise ValueError(f"the inner units of {port} are not each joined once to the middle net")
+
+    # Build the leg's network, units as plain resistors
+    nets = port_net | middle_net
+    leg_wires = [wire for wire in wires if wire[0] in nets or wire[1] in nets]
+    units = [(*_terminals(device), unit) for device in outer + inner]
+    ends = {node for device in outer + inner for node in _terminals(device)}
+    total = extraction.resistance(leg_wires + units, far[0], port, tied=[far]) - unit
+
+    # Short the heads to leave the route
+    route_wires = [(a, b, 0.0 if a in ends or b in ends else value) for a, b, value in leg_wires]
+    route = extraction.resistance(route_wires + units, far[0], port, tied=[far]) - unit
+    return route, total - route

@@ -10,21 +10,24 @@ import numpy
 import pytest
 import scipy.linalg
 
-from luflad import ladder
-from luflad.layout import resistor
+from luflad import extraction, ladder
+from luflad.layout import geometry, r2r_ladder, resistor, rules
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "r2r_ladder_currents.sp"
 SCHEMATIC = ROOT / "cells" / "r2r_ladder.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "r2r_ladder.spice"
 NAMES = ladder.LEGS + ["iterm", "iin"]
+LEG_PORTS = [f"LEG{bit}" for bit in range(ladder.BITS)] + ["TERM"]
 VX, VSTEP, TEMPERATURE = 0.6, 0.4, 27.0
-STEP_LIMIT = 0.05
+LINEARITY_LIMIT = 0.05
+HAND_TOLERANCE = 0.30
+WIRING_SHARE = 0.005
 RUN_LIMIT = 600
 
 
 @pytest.fixture(scope="module")
-def currents(tmp_path_factory):
+def extracted():
     # Extract the ladder from its GDS
     print("extracting r2r_ladder with signoff extract")
     signoff = shutil.which("signoff")
@@ -33,13 +36,22 @@ def currents(tmp_path_factory):
                             capture_output=True, text=True, timeout=RUN_LIMIT)
     assert result.returncode == 0, result.stdout + result.stderr
     assert EXTRACTED.is_file(), f"signoff extract wrote no {EXTRACTED}"
+    return EXTRACTED
 
+
+@pytest.fixture(scope="module")
+def netlist(extracted):
+    return extraction.read_netlist(extracted.read_text())
+
+
+@pytest.fixture(scope="module")
+def currents(extracted, tmp_path_factory):
     # Set up one run folder
     folder = tmp_path_factory.mktemp("r2r_ladder_currents")
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     (folder / "models.spice").write_text(f".lib {kit} tt\n")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    shutil.copy(EXTRACTED, folder / "r2r_ladder.spice")
+    shutil.copy(extracted, folder / "r2r_ladder.spice")
     shutil.copy(DECK, folder / DECK.name)
 
     # Run ngspice on one thread
@@ -53,17 +65,14 @@ def currents(tmp_path_factory):
     return ladder.read_figures(result.stdout, NAMES)
 
 
-def nodal_currents():
-    """Leg currents of the schematic ladder with the kit model's unit value, by nodal analysis."""
+def unit_value():
+    return resistor.resistance(resistor.unit_length(r2r_ladder.UNIT), TEMPERATURE)
+
+
+def nodal_currents(resistors):
+    """Current out of the ladder at each leg end and TERM, by nodal analysis of (node, node, ohm)."""
     fixed = {"IN": VX + VSTEP, "VSS": 0.0, "TERM": VX}
     fixed.update({f"LEG{bit}": VX for bit in range(ladder.BITS)})
-    resistors = []
-    for line in SCHEMATIC.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("x") and "res_high_po" in line:
-            length = float(re.search(r"\bl=([\d.]+)", line)[1])
-            resistors.append((words[1], words[2], resistor.resistance(length, TEMPERATURE)))
-    assert len(resistors) == 21, f"schematic has {len(resistors)} units, expected 19 and 2 dummies"
 
     # Solve G v = i for the inner nodes
     inner = sorted({node for a, b, _ in resistors for node in (a, b)} - set(fixed))
@@ -90,6 +99,76 @@ def nodal_currents():
     return [flowing[f"LEG{bit}"] for bit in range(ladder.BITS)] + [flowing["TERM"]]
 
 
+def schematic_resistors():
+    resistors = []
+    for line in SCHEMATIC.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and "res_high_po" in line:
+            length = float(re.search(r"\bl=([\d.]+)", line)[1])
+            resistors.append((words[1], words[2], resistor.resistance(length, TEMPERATURE)))
+    assert len(resistors) == 40, f"schematic has {len(resistors)} units, expected 38 and 2 dummies"
+    return resistors
+
+
+def extracted_resistors(netlist):
+    """The extracted units at the kit model's value, with every wire resistor."""
+    units = [(*device.nodes[:2], resistor.resistance(device.parameters["l"], TEMPERATURE))
+             for device in netlist.devices]
+    assert len(units) == 40, f"extraction has {len(units)} units, expected 38 and 2 dummies"
+    return units + netlist.wires
+
+
+def parallel(values):
+    return 1 / sum(1 / value for value in values)
+
+
+def head_resistance():
+    """One unit head: the mcons feed the li strip, whose end at the body is the terminal."""
+    slot_width, slot_length = rules.RESISTOR_SLOT
+    pitch = rules.MCON + rules.MCON_SPACING
+    count = int((slot_length - rules.MCON) / pitch + 1e-9) + 1
+    first = (slot_length - (count - 1) * pitch - rules.MCON) / 2 + rules.MCON / 2
+    li_width = slot_width + 2 * rules.LI_ENCLOSURE
+    chain = [("pad", f"li{index}", rules.MCON_RESISTANCE) for index in range(count)]
+    chain += [(f"li{index - 1}", f"li{index}", pitch / li_width * rules.LI_SHEET) for index in range(1, count)]
+    chain.append(("li0", "terminal", first / li_width * rules.LI_SHEET))
+    return extraction.resistance(chain, "pad", "terminal")
+
+
+def hand_wiring(drawing, port):
+    """Wiring of one 2R leg from its drawn route: metal as length over width, cuts, heads."""
+    bit = 0 if port == "TERM" else int(port[3:])
+    group = "term" if port == "TERM" else f"leg{bit}"
+    middle = "MIDT" if port == "TERM" else f"MID{bit}"
+    side = r2r_ladder.node_side(bit)
+    middle_side = r2r_ladder.other(side)
+    routes, units = drawing.routes, drawing.row.units
+    inner = [units[f"{group}a_{copy}"] for copy in (1, 2)]
+    outer = [units[f"{group}b_{copy}"] for copy in (1, 2)]
+
+    def stub(unit, on, net):
+        pad = unit.top_pad if on == "top" else unit.bottom_pad
+        pad_edge = pad[3] if on == "top" else pad[1]
+        return abs(routes[on].tracks[net] - pad_edge) / rules.MET_WIDTH * rules.MET1_SHEET
+
+    def track(on, length):
+        return length / routes[on].track_width * rules.MET2_SHEET
+
+    # Take the pin stub from the track to the label
+    box = routes[side].pins[port]
+    pin_x, pin_y = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+    pin = abs(pin_y - routes[side].tracks[port]) / rules.MET_WIDTH * rules.MET1_SHEET + rules.VIA1_RESISTANCE
+
+    # Join the outer pair to the pin, then each outer unit to its inner one
+    branches = [track(side, abs(unit.x - pin_x)) + rules.VIA1_RESISTANCE + stub(unit, side, port)
+                for unit in outer]
+    halves = [stub(far, middle_side, middle) + track(middle_side, abs(near.x - far.x)) + 2 * rules.VIA1_RESISTANCE
+              + stub(near, middle_side, middle) for near, far in zip(inner, outer)]
+
+    # Count three heads in parallel pairs
+    return pin + parallel(branches) + parallel(halves) + 1.5 * head_resistance()
+
+
 def test_leg_currents_halve(currents):
     legs = [currents[name] for name in ladder.LEGS]
     ratios = ladder.halving_ratios(legs)
@@ -100,16 +179,43 @@ def test_leg_currents_halve(currents):
     assert currents["iterm"] == pytest.approx(legs[0], rel=0.01)
 
 
-def test_step_error_at_code_32(currents):
-    error = ladder.step_error_lsb([currents[name] for name in ladder.LEGS])
-    print(f"step error at code 31 to 32 = {error:+.6f} LSB (limit {STEP_LIMIT})")
-    assert abs(error) <= STEP_LIMIT
+def test_dnl_and_inl_of_the_leg_currents(currents):
+    dnl, inl = ladder.linearity([currents[name] for name in ladder.LEGS])
+    worst_dnl, worst_inl = ladder.worst(dnl), ladder.worst(inl)
+    print(f"worst DNL = {worst_dnl:+.6f} LSB at code {dnl.index(worst_dnl)}, "
+          f"worst INL = {worst_inl:+.6f} LSB at code {inl.index(worst_inl)} (limit {LINEARITY_LIMIT})")
+    print(f"step error at code 31 to 32 = {dnl[32]:+.6f} LSB")
+    assert abs(worst_dnl) <= LINEARITY_LIMIT
+    assert abs(worst_inl) <= LINEARITY_LIMIT
 
 
-def test_currents_agree_with_nodal_analysis(currents):
-    expected = nodal_currents()
+def test_currents_agree_with_nodal_analysis(currents, netlist):
     measured = [currents[name] for name in ladder.LEGS] + [currents["iterm"]]
-    for name, value, reference in zip(ladder.LEGS + ["iterm"], measured, expected):
-        print(f"{name}: extracted {value * 1e6:.5f} uA, nodal {reference * 1e6:.5f} uA")
-    assert measured == pytest.approx(expected, rel=0.002)
+    extracted = nodal_currents(extracted_resistors(netlist))
+    drawn = nodal_currents(schematic_resistors())
+    for name, value, reference, ideal in zip(ladder.LEGS + ["iterm"], measured, extracted, drawn):
+        print(f"{name}: ngspice {value * 1e6:.5f} uA, nodal {reference * 1e6:.5f} uA, "
+              f"schematic without wiring {ideal * 1e6:.5f} uA ({(value / ideal - 1) * 100:+.3f}%)")
+    assert measured == pytest.approx(extracted, rel=1e-4)
     assert currents["iin"] == pytest.approx(sum(measured), rel=1e-6)
+
+    # Hold the wiring's share of every leg current
+    assert measured == pytest.approx(drawn, rel=WIRING_SHARE)
+
+
+def test_largest_leg_wiring_matches_hand_calculation(netlist):
+    drawing = r2r_ladder.draw(geometry.new_layout())
+    print(f"one unit head, hand calculation: {head_resistance():.2f} ohm")
+    wiring = {}
+    for port in LEG_PORTS:
+        route, heads = ladder.leg_wiring(netlist, port, unit_value())
+        wiring[port] = route + heads
+        print(f"{port}: extracted {route + heads:.2f} ohm, hand calculation {hand_wiring(drawing, port):.2f} ohm")
+    spread = max(wiring.values()) - min(wiring.values())
+    print(f"spread of leg wiring = {spread:.2f} ohm, {spread / (2 * unit_value() / 2) * 100:.4f}% of 2R")
+
+    # Compare the largest with its hand value
+    port = max(wiring, key=wiring.get)
+    hand = hand_wiring(drawing, port)
+    print(f"largest leg wiring = {wiring[port]:.2f} ohm on {port}, hand calculation {hand:.2f} ohm")
+    assert wiring[port] == pytest.approx(hand, rel=HAND_TOLERANCE)

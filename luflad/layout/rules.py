@@ -40,6 +40,13 @@ BODY_TC1 = 0.514e-3            # per K, body only
 BODY_TC2 = 0.122e-5            # per K squared
 MODEL_TNOM = 30.0
 
+# Extraction values of the kit's Magic tech file (ohm per square, ohm per cut)
+LI_SHEET = 12.8
+MET1_SHEET = 0.125
+MET2_SHEET = 0.125
+MCON_RESISTANCE = 9.3
+VIA1_RESISTANCE = 4.5
+
 # Spacing rules used by the generators
 POLY_SPACING = 0.21            # poly.2
 RESISTOR_TO_DIFF = 0.48        # poly.9

@@ -9,11 +9,13 @@ Every device is drawn by the project's own generators in `luflad/layout` with kl
 | Command | What it does |
 |---|---|
 | `make signoff` | Builds every layout and netlist from source, then runs `signoff run signoff/vga6.toml` |
-| `make test` | Builds the layouts and netlists, then runs the tests with pytest |
+| `make test` | Builds the layouts and netlists, then runs the tests with the pytest of `.venv` |
+
+On first use, and again after a change to `pyproject.toml`, each command makes the virtual environment `.venv` in the project and installs the pins into it, so a fresh clone needs nothing more. It builds `.venv` from the `python3` on your PATH, which must be Python 3.11 with its venv module (Debian's python3-venv), or from the interpreter you name with `make BASE_PYTHON=python3.11`.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which is the one list of what is not met yet.
 
-Other targets: `make layout` writes every GDS into `build/gds`, `make netlists` writes the schematics into `build/netlists`, `make schematics` rewrites the committed schematics in `cells/` from their scripts, and `make extract` writes Magic's extracted netlists into `build/extracted`. `make lock` copies the locked specification into the project while you work; CI never calls it.
+Other targets: `make venv` makes `.venv` alone, `make layout` writes every GDS into `build/gds`, `make netlists` writes the schematics into `build/netlists`, `make schematics` rewrites the committed schematics in `cells/` from their scripts, and `make extract` writes Magic's extracted netlists into `build/extracted`. `make lock` copies the locked specification into the project while you work; CI never calls it.
 
 ## Tools
 
@@ -23,7 +25,7 @@ Other targets: `make layout` writes every GDS into `build/gds`, `make netlists` 
 | ngspice | Benches and the tests on extracted netlists |
 | Magic, Netgen, KLayout | Called by `signoff` for DRC, extraction and LVS |
 | The SKY130 kit under `$PDK_ROOT` (sky130A) | Device models and rule decks |
-| Python 3.11 | Generators and tests, with klayout 0.30.12, gdstk 1.0.3, numpy 2.4.6, scipy 1.17.1, jinja2 3.1.6 and pytest 9.2.0, as pinned in `pyproject.toml` |
+| Python 3.11 | Generators and tests, run from `.venv` with klayout 0.30.12, gdstk 1.0.3, numpy 2.4.6, scipy 1.17.1, jinja2 3.1.6 and pytest 9.2.0, as pinned in `pyproject.toml` |
 | make, patch | Builds, and planting the faults of `tests/faults` |
 
 Every pinned package is served by PyPI at the pinned version, so none is replaced.
@@ -32,9 +34,9 @@ Every pinned package is served by PyPI at the pinned version, so none is replace
 
 | Cell | Contents | State |
 |---|---|---|
-| `r2r_ladder` | The ladder's 19 sky130_fd_pr__res_high_po_0p69 units of 20 kOhm with a dummy at each end, 2R legs common-centroid, substrate taps on both sides | DRC, LVS and extraction pass |
+| `r2r_ladder` | The ladder at R = 10 kOhm: 38 sky130_fd_pr__res_high_po_0p69 units of 20 kOhm in one row with a dummy at each end, each R a parallel pair and each 2R two pairs in series, every group common-centroid about the row's centre, substrate taps on both sides | DRC, LVS and extraction with wire resistance pass |
 
-The ladder's ports are labelled on met1.
+The ladder's ports are labelled on met1, and its signal pins sit within 2.5 um of the row's centre. The 2R legs' middle routes all have the same length and width. The routes from each leg's outer pair to its pin differ by up to 11 um of met2, because the pairs sit at different distances from the centre, and the seven legs' extracted wiring differs by 1.1 ohm (figures and runs in `doc/runs.md`).
 
 | Port | Edge | Description |
 |---|---|---|
@@ -49,9 +51,10 @@ The ladder's ports are labelled on met1.
 | Path | Contents |
 |---|---|
 | `luflad/layout` | Rules, the high_po unit, the resistor row, taps, track routing, cells |
-| `luflad/ladder.py` | Reduction of the ladder's leg currents |
+| `luflad/ladder.py` | Reduction of the ladder's leg currents, and each leg's extracted wiring |
+| `luflad/extraction.py` | Reading of extracted netlists, and nodal analysis of their wire resistors |
 | `cells/` | SPICE schematics and the scripts that type them out |
 | `benches/` | ngspice decks |
 | `signoff/` | Sign-off configuration, locked limits, pending list |
-| `tests/` | pytest, with fault patches in `tests/faults` |
+| `tests/` | pytest, with the project's own inputs in `tests/cases` and fault patches in `tests/faults` |
 | `doc/` | Design review and run records |

@@ -1,10 +1,29 @@
 # Run records
 
-These are the CPU costs that the CI budget is planned from. A core-second is one second of CPU time, user plus system, of a command and all of its child processes, as `/usr/bin/time -f "%e %U %S"` reports it. Each figure is the median of three runs on one machine of this workplace (AMD EPYC, 8 cores seen by the session), made on 2026-12-24 while nothing else of the project's was running.
+These are the CPU costs that the CI budget is planned from, and the figures of the layouts they measured. A core-second is one second of CPU time, user plus system, of a command and all of its child processes, as `/usr/bin/time -f "%e %U %S"` reports it. Each figure is the median of three runs on an AMD EPYC machine with 8 cores, made on 2026-12-24 while nothing else of the project's was running.
+
+## CPU cost
 
 | Run | Command | Wall | Core-seconds |
 |---|---|---|---|
-| Sign-off of the ladder: lock, DRC (KLayout and Magic), LVS, extraction, rebuilt views, the spacing fault | `make layout netlists`, then `/usr/bin/time signoff run signoff/vga6.toml` | 10.9 s | 15.0 |
-| One ngspice process that only loads the kit's models (`.lib` of `libs.tech/combined/sky130.lib.spice`, section tt, one resistor, no analysis) | `/usr/bin/time ngspice -b benches/model_load.sp`, run in a folder that holds its `models.spice` and a `.spiceinit` with `set num_threads=1` | 5.2 s | 5.2 |
+| Sign-off of the ladder at R = 10 kOhm: lock, DRC (KLayout and Magic), LVS, extraction with wire resistance ("rc"), rebuilt views, the spacing fault | `make layout netlists`, then `/usr/bin/time signoff run signoff/vga6.toml` | 10.1 s | 14.8 |
+| The extracted-ladder test: `signoff extract` of the ladder with "rc", one ngspice run at tt, 27 C, and the nodal solves | `/usr/bin/time .venv/bin/python -m pytest -q tests/test_r2r_ladder_extracted.py` | 7.7 s | 9.9 |
+| Every test | `/usr/bin/time .venv/bin/python -m pytest -q` | 8.2 s | 10.3 |
+| Making `.venv` from the pins, with pip's cache off | `/usr/bin/time make venv`, with `.venv` renamed so that it is made anew | 14.8 s | 14.3 |
+| One ngspice process that only loads the kit's models (`.lib` of `libs.tech/combined/sky130.lib.spice`, section tt, one resistor, no analysis) | `/usr/bin/time ngspice -b benches/model_load.sp`, run in a folder that holds its `models.spice` and a `.spiceinit` with `set num_threads=1` | 3.5 s | 3.5 |
 
-The sign-off run simulated nothing, because no bench exists yet, so its cost is the layout checks and the one fault. A bench run at one point will cost its simulation on top of the 5.2 core-seconds of model loading, which matches the 5 to 6 s that the CI plan assumes for every ngspice process.
+The sign-off run simulates nothing yet, because no bench exists, so its cost is the layout checks and the one fault. The model load is below the 5 to 6 s that the CI plan assumes for every ngspice process (an earlier record on the same kind of machine measured 5.2 s), so the plan's figure stays the budget. Together the sign-off and the tests take about 25 core-seconds against the plan's 100 core-minutes.
+
+The `.venv` figure is one run, not a median, because it depends on the package registry's speed. The model load exits 1 on purpose, as its deck runs no analysis.
+
+## Layout figures
+
+| Cell | Figure | Value | Plan | Run |
+|---|---|---|---|---|
+| `r2r_ladder` | Size | 52.67 x 60.84 um, 3204.7 um2 | 70 x 60 um, 4200 um2 | `tests/test_r2r_ladder_layout.py::test_cell_size_against_the_plan`, and `r2r_ladder.area_um2` of the sign-off run above |
+| `r2r_ladder` | Worst DNL and INL of the leg currents, extracted with "rc", tt, 27 C | -0.0083 LSB at code 32, +0.0042 LSB at code 31 | within 0.05 LSB | `tests/test_r2r_ladder_extracted.py::test_dnl_and_inl_of_the_leg_currents` |
+| `r2r_ladder` | Largest wiring resistance of a 2R leg (TERM), with three unit heads | 35.54 ohm extracted, 32.97 ohm from the hand calculation | within 30% | `tests/test_r2r_ladder_extracted.py::test_largest_leg_wiring_matches_hand_calculation` |
+| `r2r_ladder` | Spread of the seven legs' wiring | 1.12 ohm, 0.0056% of 2R | | the same test |
+| `r2r_ladder` | Leg currents against the schematic without wiring | -0.22% (LSB leg) to -0.29% (MSB leg) | within 0.5% | `tests/test_r2r_ladder_extracted.py::test_currents_agree_with_nodal_analysis` |
+
+The ladder is one row of 38 units and two dummies, 40 columns at a 1.25 um pitch, so it is about 25% smaller than the plan's estimate and close to square. The wiring figures include Magic's model of each unit's contact heads (mcons, li and the licon slot), which is the same on every unit. The hand calculation takes each head as the six mcons feeding the li strip (9.95 ohm), the metal as length over width times 0.125 ohm per square, and each via1 as 4.5 ohm.
