@@ -110,7 +110,9 @@ def leg_wiring(netlist, port, unit):
     units' far ends are tied, so that the ladder node's own wiring is left
     out. The heads are the wire resistors that end on a unit's terminal
     (contact slot, li and mcons); the route is the rest, from the port to
-    the units' met1 pads. Returns (route, heads) in ohm.
+    the units' met1 pads. Returns (route, heads) in ohm. Magic lumps some
+    route into the resistors that end on a terminal, so only their sum is
+    the same from one layout to the next.
     """
     wires = netlist.wires
     port_net = extraction.net_of(wires, port)
@@ -118,9 +120,9 @@ def leg_wiring(netlist, port, unit):
     if len(outer) != 2:
         raise ValueError(f"{port} reaches {len(outer)} units, a 2R leg has 2")
     middle = [node for device in outer for node in _terminals(device) if node not in port_net]
-    middle_net = extraction.net_of(wires, middle[0])
-    if len(middle) != 2 or middle[1] not in middle_net:
+    if len(middle) != 2 or middle[1] not in extraction.net_of(wires, middle[0]):
         raise ValueError(f"the units on {port} do not share a middle net")
+    middle_net = extraction.net_of(wires, middle[0])
     inner = [device for device in netlist.devices
              if device not in outer and set(_terminals(device)) & middle_net]
     if len(inner) != 2:

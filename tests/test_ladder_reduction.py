@@ -159,6 +159,7 @@ def test_leg_wiring_matches_hand_values(unit):
     (lambda text: text.replace("X3 MID__t3 LEG__t1", "X3 MID__t3 OTHER"), "reaches 1 units"),
     (lambda text: text.replace("R6 MID__t3 MID 1.0", "R6 MID__t3 SPLIT 1.0"), "do not share a middle net"),
     (lambda text: text.replace("X1 IN__t1 MID__t1", "X1 IN__t1 ELSEWHERE"), "reaches 1 more units"),
+    (lambda text: text.replace("X3 MID__t3 LEG__t1", "X3 LEG__n3 LEG__t1"), "do not share a middle net"),
 ])
 def test_leg_wiring_refuses_a_broken_leg(edit, message):
     netlist = extraction.read_netlist(edit(CASE.read_text()))
