@@ -103,6 +103,32 @@ def net_of(wires, node):
     return found
 
 
+def node_voltages(resistors, fixed):
+    """Voltage at every node of a resistor network whose fixed nodes are held.
+
+    resistors holds (node, node, ohm), each above 0 ohm; fixed maps node to volt.
+    """
+    nodes = sorted({node for a, b, _ in resistors for node in (a, b)} | set(fixed))
+    inner = [node for node in nodes if node not in fixed]
+    index = {node: position for position, node in enumerate(inner)}
+    conductance = numpy.zeros((len(inner), len(inner)))
+    current = numpy.zeros(len(inner))
+    for a, b, value in resistors:
+        for near, far in ((a, b), (b, a)):
+            if near in index:
+                conductance[index[near], index[near]] += 1 / value
+                if far in index:
+                    conductance[index[near], index[far]] -= 1 / value
+                else:
+                    current[index[near]] += fixed[far] / value
+    if inner and numpy.linalg.matrix_rank(conductance) < len(inner):
+        raise ValueError("no resistive path joins every node of the network to a fixed node")
+    voltage = dict(fixed)
+    if inner:
+        voltage.update(zip(inner, scipy.linalg.solve(conductance, current)))
+    return voltage
+
+
 def resistance(resistors, source, sink, tied=()):
     """Resistance between two nodes of a resistor network, by nodal analysis.
 
@@ -130,26 +156,15 @@ def resistance(resistors, source, sink, tied=()):
         if value == 0:
             join(a, b)
 
-    elements = [(find(a), find(b), value) for a, b, value in resistors if value > 0]
+    elements = [(find(a), find(b), value) for a, b, value in resistors if value > 0 and find(a) != find(b)]
     source, sink = find(source), find(sink)
     if source == sink:
         raise ValueError("source and sink are the same node")
-    nodes = sorted({node for a, b, _ in elements for node in (a, b)} | {source, sink})
-    index = {node: position for position, node in enumerate(nodes)}
-    conductance = numpy.zeros((len(nodes), len(nodes)))
-    for a, b, value in elements:
-        i, j = index[a], index[b]
-        conductance[i, i] += 1 / value
-        conductance[j, j] += 1 / value
-        conductance[i, j] -= 1 / value
-        conductance[j, i] -= 1 / value
 
-    # Ground the sink, drive one ampere into the source
-    keep = [index[node] for node in nodes if node != sink]
-    current = numpy.zeros(len(keep))
-    current[keep.index(index[source])] = 1.0
-    reduced = conductance[numpy.ix_(keep, keep)]
-    if numpy.linalg.matrix_rank(reduced) < len(keep):
-        raise ValueError(f"no resistive path joins every node of the network to {sink}")
-    voltage = scipy.linalg.solve(reduced, current)
-    return float(voltage[keep.index(index[source])])
+    # Hold the source at 1 V and the sink at 0 V, sum the source's current
+    voltage = node_voltages(elements, {source: 1.0, sink: 0.0})
+    current = sum((1.0 - voltage[b if a == source else a]) / value
+                  for a, b, value in elements if source in (a, b))
+    if not current > 0:
+        raise ValueError(f"no resistive path joins {source} to {sink}")
+    return 1.0 / current

@@ -80,3 +80,16 @@ def test_same_source_and_sink_is_refused():
 def test_unjoined_nodes_are_refused():
     with pytest.raises(ValueError, match="no resistive path"):
         extraction.resistance([("A", "B", 1.0), ("C", "D", 1.0)], "A", "D")
+
+
+# Hand value: 1 V over 1 kOhm then 3 kOhm to ground leaves 0.75 V between them.
+def test_divider_voltage_matches_hand_value():
+    voltage = extraction.node_voltages([("A", "M", 1e3), ("M", "G", 3e3)], {"A": 1.0, "G": 0.0})
+    assert voltage["M"] == pytest.approx(0.75)
+    reversed_order = extraction.node_voltages([("M", "G", 3e3), ("A", "M", 1e3)], {"G": 0.0, "A": 1.0})
+    assert reversed_order["M"] == pytest.approx(0.75)
+
+
+def test_island_without_a_fixed_node_is_refused():
+    with pytest.raises(ValueError, match="no resistive path"):
+        extraction.node_voltages([("A", "B", 1.0), ("C", "D", 1.0)], {"A": 1.0})

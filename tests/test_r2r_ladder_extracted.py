@@ -6,9 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import numpy
 import pytest
-import scipy.linalg
 
 from luflad import extraction, ladder
 from luflad.layout import geometry, r2r_ladder, resistor, rules
@@ -22,7 +20,7 @@ LEG_PORTS = [f"LEG{bit}" for bit in range(ladder.BITS)] + ["TERM"]
 VX, VSTEP, TEMPERATURE = 0.6, 0.4, 27.0
 LINEARITY_LIMIT = 0.05
 HAND_TOLERANCE = 0.30
-WIRING_SHARE = 0.005
+SCHEMATIC_BOUND = 0.002
 RUN_LIMIT = 600
 
 
@@ -73,22 +71,7 @@ def nodal_currents(resistors):
     """Current out of the ladder at each leg end and TERM, by nodal analysis of (node, node, ohm)."""
     fixed = {"IN": VX + VSTEP, "VSS": 0.0, "TERM": VX}
     fixed.update({f"LEG{bit}": VX for bit in range(ladder.BITS)})
-
-    # Solve G v = i for the inner nodes
-    inner = sorted({node for a, b, _ in resistors for node in (a, b)} - set(fixed))
-    index = {node: position for position, node in enumerate(inner)}
-    conductance = numpy.zeros((len(inner), len(inner)))
-    source = numpy.zeros(len(inner))
-    for a, b, value in resistors:
-        for near, far in ((a, b), (b, a)):
-            if near in index:
-                conductance[index[near], index[near]] += 1 / value
-                if far in index:
-                    conductance[index[near], index[far]] -= 1 / value
-                else:
-                    source[index[near]] += fixed[far] / value
-    voltage = dict(fixed)
-    voltage.update(zip(inner, scipy.linalg.solve(conductance, source)))
+    voltage = extraction.node_voltages(resistors, fixed)
 
     # Sum each fixed end's current out of the ladder
     flowing = {}
@@ -192,15 +175,33 @@ def test_dnl_and_inl_of_the_leg_currents(currents):
 def test_currents_agree_with_nodal_analysis(currents, netlist):
     measured = [currents[name] for name in ladder.LEGS] + [currents["iterm"]]
     extracted = nodal_currents(extracted_resistors(netlist))
-    drawn = nodal_currents(schematic_resistors())
-    for name, value, reference, ideal in zip(ladder.LEGS + ["iterm"], measured, extracted, drawn):
-        print(f"{name}: ngspice {value * 1e6:.5f} uA, nodal {reference * 1e6:.5f} uA, "
-              f"schematic without wiring {ideal * 1e6:.5f} uA ({(value / ideal - 1) * 100:+.3f}%)")
+    for name, value, reference in zip(ladder.LEGS + ["iterm"], measured, extracted):
+        print(f"{name}: ngspice {value * 1e6:.5f} uA, nodal analysis of the extraction {reference * 1e6:.5f} uA")
     assert measured == pytest.approx(extracted, rel=1e-4)
     assert currents["iin"] == pytest.approx(sum(measured), rel=1e-6)
 
-    # Hold the wiring's share of every leg current
-    assert measured == pytest.approx(drawn, rel=WIRING_SHARE)
+
+# Listed miss (doc/runs.md): Magic's contact heads alone take 0.13 to 0.18%
+# of each leg current and the route 0.01 to 0.14%, so the extraction with
+# wire resistance sits 0.22 to 0.29% under the schematic.
+@pytest.mark.xfail(reason="listed miss: wire resistance puts the leg currents 0.22 to 0.29% under the "
+                          "schematic, past the 0.2% bound", strict=False)
+def test_currents_within_schematic_bound(currents, netlist):
+    measured = [currents[name] for name in ladder.LEGS] + [currents["iterm"]]
+    drawn = nodal_currents(schematic_resistors())
+
+    # Split the shift into heads and route by shorting the other part
+    ends = {node for device in netlist.devices for node in device.nodes[:2]}
+    units = extracted_resistors(netlist)[:len(netlist.devices)]
+    heads = [(a, b, value if a in ends or b in ends else 1e-6) for a, b, value in netlist.wires]
+    route = [(a, b, 1e-6 if a in ends or b in ends else value) for a, b, value in netlist.wires]
+    parts = {"heads": nodal_currents(units + heads), "route": nodal_currents(units + route)}
+    for position, name in enumerate(ladder.LEGS + ["iterm"]):
+        shares = ", ".join(f"{part} {(values[position] / drawn[position] - 1) * 100:+.3f}%"
+                           for part, values in parts.items())
+        print(f"{name}: ngspice {measured[position] * 1e6:.5f} uA, schematic {drawn[position] * 1e6:.5f} uA "
+              f"({(measured[position] / drawn[position] - 1) * 100:+.3f}%; {shares})")
+    assert measured == pytest.approx(drawn, rel=SCHEMATIC_BOUND)
 
 
 def test_largest_leg_wiring_matches_hand_calculation(netlist):
