@@ -59,8 +59,9 @@ extract: venv layout netlists
 signoff: venv layout netlists
 	$(SIGNOFF) run signoff/vga6.toml
 
+# Keep numpy's BLAS to one thread, because its idle threads spin on every core.
 test: venv layout netlists
-	$(PYTHON) -m pytest -v -s
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -v -s
 
 # Plan studies on the extracted ladder, at tt and 27 C; not run by CI.
 STUDY := build/studies/power_down_path

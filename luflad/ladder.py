@@ -4,6 +4,7 @@ import math
 import re
 
 from luflad import extraction
+from luflad.linearity import from_levels
 
 BITS = 6
 LEGS = [f"ileg{bit}" for bit in range(BITS)]
@@ -80,22 +81,8 @@ def linearity(currents):
     DNL[n] is the step from code n - 1 to n, so DNL[0] is 0; INL[n] is the
     level's distance from the line through codes 0 and 63.
     """
-    level = levels(currents)
-    lsb = (level[-1] - level[0]) / (len(level) - 1)
-    dnl = [0.0] + [(level[code] - level[code - 1]) / lsb - 1 for code in range(1, len(level))]
-    inl = [(level[code] - level[0]) / lsb - code for code in range(len(level))]
-    return dnl, inl
-
-
-def worst(values):
-    """The value of largest magnitude, with its sign; the first of equal ones."""
-    values = list(values)
-    if not values:
-        raise ValueError("no values to take the worst of")
-    for value in values:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"{value!r} is not a finite number")
-    return max(values, key=abs)
+    result = from_levels(levels(currents))
+    return list(result.dnl), list(result.inl)
 
 
 def _terminals(device):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from luflad import extraction, ladder
+from luflad import extraction, ladder, linearity
 from luflad.layout import geometry, r2r_ladder, resistor, rules
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -164,7 +164,7 @@ def test_leg_currents_halve(currents):
 
 def test_dnl_and_inl_of_the_leg_currents(currents):
     dnl, inl = ladder.linearity([currents[name] for name in ladder.LEGS])
-    worst_dnl, worst_inl = ladder.worst(dnl), ladder.worst(inl)
+    worst_dnl, worst_inl = linearity.worst(dnl), linearity.worst(inl)
     print(f"worst DNL = {worst_dnl:+.6f} LSB at code {dnl.index(worst_dnl)}, "
           f"worst INL = {worst_inl:+.6f} LSB at code {inl.index(worst_inl)} (limit {LINEARITY_LIMIT})")
     print(f"step error at code 31 to 32 = {dnl[32]:+.6f} LSB")

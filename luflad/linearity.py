@@ -1,0 +1,265 @@
+# Static linearity from levels and histograms
+
+import argparse
+import math
+import numbers
+import sys
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Linearity:
+    """Static figures of one transfer, in LSB, with arrays indexed by code.
+
+    DNL[0] is 0 for levels and DNL[0] = DNL[full scale] = 0 for a histogram,
+    because those codes have no step of their own. lsb is LSB_avg in the
+    levels' unit, or the hits per LSB of a histogram. offset_lsb and
+    gain_error_lsb are None when no ideal transfer was given, and always for
+    a histogram, whose counts hold no input scale.
+    """
+
+    bits: int
+    dnl: tuple
+    inl: tuple
+    lsb: float
+    worst_dnl: float
+    worst_inl: float
+    offset_lsb: float | None
+    gain_error_lsb: float | None
+    non_monotonic: tuple
+    missing: tuple
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign; the first of equal ones."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to take the worst of")
+    for value in values:
+        _number(value, "value")
+    return max(values, key=abs)
+
+
+def _number(value, what):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ValueError(f"{what} {value!r} is not a finite number")
+    return float(value)
+
+
+def _sequence(values, what):
+    if values is None:
+        raise ValueError(f"no {what} given")
+    if isinstance(values, (str, bytes)):
+        raise ValueError(f"{what} must be a sequence of numbers, not text")
+    try:
+        values = list(values)
+    except TypeError:
+        raise ValueError(f"{what} must be a sequence of numbers") from None
+    if not values:
+        raise ValueError(f"{what} are empty")
+    return values
+
+
+def _bits(length, offset, what):
+    """Bits n for which length = 2^n - offset, with n at least 2."""
+    bits = round(math.log2(length + offset)) if length + offset > 0 else 0
+    if bits < 2 or 2 ** bits - offset != length:
+        shape = "2^n" if offset == 0 else f"2^n - {offset}"
+        raise ValueError(f"{length} {what} is not {shape} for any n of 2 or more")
+    return bits
+
+
+def _running_sum(dnl):
+    """INL[i] = DNL[1] + ... + DNL[i], with INL[0] = INL[full scale] = 0."""
+    inl = [0.0]
+    for code in range(1, len(dnl) - 1):
+        inl.append(inl[-1] + dnl[code])
+    inl.append(0.0)
+    return inl
+
+
+def from_levels(levels, ideal_zero=None, ideal_step=None):
+    """DNL, INL, offset and gain error of one level for each code.
+
+    LSB_avg is the end-point step (level[full scale] - level[0]) / (2^n - 1),
+    and may be negative for a falling transfer. DNL[n] is the step from code
+    n - 1 to n in LSB_avg, less 1, and INL is its running sum. With the ideal
+    transfer ideal_zero + code x ideal_step, offset_lsb is level[0]'s error
+    and gain_error_lsb the end-point span's error, both in ideal steps. A
+    step that runs against LSB_avg is listed in non_monotonic by its code.
+    """
+    levels = [_number(level, "level") for level in _sequence(levels, "levels")]
+    bits = _bits(len(levels), 0, "levels")
+    full_scale = len(levels) - 1
+
+    # End-point step
+    lsb = (levels[full_scale] - levels[0]) / full_scale
+    if lsb == 0:
+        raise ValueError("the end levels are equal, so there is no LSB")
+
+    # Steps and their sum
+    dnl = [0.0] + [(levels[code] - levels[code - 1]) / lsb - 1 for code in range(1, len(levels))]
+    inl = _running_sum(dnl)
+    non_monotonic = tuple(code for code in range(1, len(levels)) if dnl[code] < -1)
+
+    # Offset and gain against the ideal line
+    if (ideal_zero is None) != (ideal_step is None):
+        raise ValueError("give both ideal_zero and ideal_step, or neither")
+    offset = gain_error = None
+    if ideal_step is not None:
+        ideal_zero = _number(ideal_zero, "ideal_zero")
+        ideal_step = _number(ideal_step, "ideal_step")
+        if ideal_step == 0:
+            raise ValueError("ideal_step must not be zero")
+        offset = (levels[0] - ideal_zero) / ideal_step
+        gain_error = (levels[full_scale] - levels[0] - full_scale * ideal_step) / ideal_step
+
+    return Linearity(bits, tuple(dnl), tuple(inl), lsb, worst(dnl[1:]), worst(inl),
+                     offset, gain_error, non_monotonic, ())
+
+
+def _counts(counts):
+    checked = []
+    for count in _sequence(counts, "counts"):
+        count = _number(count, "count")
+        if count < 0:
+            raise ValueError(f"count {count:g} is negative")
+        if count != int(count):
+            raise ValueError(f"count {count:g} is not a whole number")
+        checked.append(count)
+    return checked
+
+
+def sine_probabilities(bits, amplitude):
+    """Ideal share of a centred sine's samples in each inner code 1 to 2^n - 2.
+
+    Code k spans (k - 2^(n-1)) to (k + 1 - 2^(n-1)) LSB from mid-scale, and
+    the sine's peak is amplitude LSB, so the share is the difference of the
+    arcsines at the code's edges over pi. The peak must reach the outer
+    transitions at +/-(2^(n-1) - 1) LSB.
+    """
+    amplitude = _number(amplitude, "amplitude")
+    reach = 2 ** (bits - 1) - 1
+    if amplitude < reach:
+        raise ValueError(f"a sine of {amplitude:g} LSB does not reach the outer transitions at "
+                         f"+/-{reach} LSB")
+    middle = 2 ** (bits - 1)
+    return [(math.asin((code + 1 - middle) / amplitude) - math.asin((code - middle) / amplitude)) / math.pi
+            for code in range(1, 2 ** bits - 1)]
+
+
+def from_histogram(counts, sine_amplitude=None):
+    """DNL and INL from the hits of codes 1 to 2^n - 2, by code density.
+
+    For a ramp the ideal count is the mean of the counts. For a sine centred
+    on mid-scale with a peak of sine_amplitude LSB, each code's ideal count is
+    its share of the arcsine density, scaled to the same total. DNL[i] is the
+    count over its ideal count, less 1, and INL is its running sum. The sine
+    shape reads an ideal quantizer exactly. A width error reads exactly near
+    mid-scale and to first order near the ends, where the density is steep.
+    """
+    counts = _counts(counts)
+    bits = _bits(len(counts), 2, "counts")
+    total = sum(counts)
+    if total == 0:
+        raise ValueError("every count is zero")
+
+    # Ideal count of each code
+    if sine_amplitude is None:
+        ideal = [total / len(counts)] * len(counts)
+    else:
+        shares = sine_probabilities(bits, sine_amplitude)
+        ideal = [total * share / sum(shares) for share in shares]
+
+    # Code density
+    dnl = [0.0] + [count / expected - 1 for count, expected in zip(counts, ideal)] + [0.0]
+    inl = _running_sum(dnl)
+    missing = tuple(code for code, count in enumerate(counts, start=1) if count == 0)
+    lsb = total / len(counts)
+    return Linearity(bits, tuple(dnl), tuple(inl), lsb, worst(dnl[1:-1]), worst(inl),
+                     None, None, (), missing)
+
+
+def read_columns(text, what):
+    """Rows of (code, value) from a two-column file; '#' starts a comment.
+
+    Codes must be whole numbers, each once. Rows are returned in code order.
+    """
+    rows = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ValueError(f"line {number}: need a code and a {what}, got {line.strip()!r}")
+        try:
+            code, value = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise ValueError(f"line {number}: {line.strip()!r} is not two numbers") from None
+        if not math.isfinite(code) or code != int(code) or code < 0:
+            raise ValueError(f"line {number}: code {fields[0]} is not a whole number")
+        if int(code) in rows:
+            raise ValueError(f"line {number}: code {int(code)} is given twice")
+        rows[int(code)] = value
+    if not rows:
+        raise ValueError(f"the file holds no {what}s")
+    return [rows[code] for code in sorted(rows)], sorted(rows)
+
+
+def report(result):
+    """Figures as 'name = value' lines for a bench's post script."""
+    lines = [f"dnl_lsb = {result.worst_dnl:.6g}",
+             f"inl_lsb = {result.worst_inl:.6g}",
+             f"lsb = {result.lsb:.6g}"]
+    if result.offset_lsb is not None:
+        lines.append(f"offset_lsb = {result.offset_lsb:.6g}")
+        lines.append(f"gain_error_lsb = {result.gain_error_lsb:.6g}")
+    lines.append(f"non_monotonic_steps = {len(result.non_monotonic)}")
+    lines.append(f"missing_codes = {len(result.missing)}")
+    return "\n".join(lines)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m luflad.linearity",
+                                     description="Print DNL, INL and the end-point figures of a transfer.")
+    shapes = parser.add_subparsers(dest="shape", required=True)
+    levels = shapes.add_parser("levels", help="a file of (code, level), codes 0 to 2^n - 1")
+    levels.add_argument("file")
+    levels.add_argument("--ideal-zero", type=float)
+    levels.add_argument("--ideal-step", type=float)
+    histogram = shapes.add_parser("histogram", help="a file of (code, hits), codes 1 to 2^n - 2")
+    histogram.add_argument("file")
+    histogram.add_argument("--sine-amplitude", type=float, help="peak of a centred sine, in LSB")
+    options = parser.parse_args(arguments)
+
+    try:
+        with open(options.file) as source:
+            text = source.read()
+
+        # Reduce levels
+        if options.shape == "levels":
+            values, codes = read_columns(text, "level")
+            if codes != list(range(len(codes))):
+                raise ValueError("level codes must run from 0 without a gap")
+            result = from_levels(values, options.ideal_zero, options.ideal_step)
+
+        # Reduce hits
+        else:
+            values, codes = read_columns(text, "count")
+            if codes != list(range(1, len(codes) + 1)):
+                raise ValueError("histogram codes must run from 1 without a gap")
+            result = from_histogram(values, options.sine_amplitude)
+    except (OSError, ValueError) as error:
+        print(f"linearity: {options.file}: {error}", file=sys.stderr)
+        return 1
+
+    print(report(result))
+    for code in result.non_monotonic:
+        print(f"linearity: the step into code {code} runs against the transfer", file=sys.stderr)
+    for code in result.missing:
+        print(f"linearity: code {code} has no hits", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

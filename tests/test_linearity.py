@@ -1,0 +1,395 @@
+# Linearity library on known data
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+from luflad import ladder, linearity
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+EXAMPLE = CASES / "histogram_example.txt"
+LEVELS = CASES / "levels_step_errors.txt"
+
+# Tolerance of the synthetic cases
+RECOVERY = 0.001
+
+
+def example_counts():
+    values, codes = linearity.read_columns(EXAMPLE.read_text(), "count")
+    assert codes == [1, 2, 3, 4, 5, 6]
+    return values
+
+
+# Worked example
+# Hand calculation: the hits 14, 18, 15, 17, 17, 15 sum to 96 over 8 - 2 = 6
+# codes, so the ideal count is 16. DNL[i] = hits / 16 - 1 gives -2/16, +2/16,
+# -1/16, +1/16, +1/16 and -1/16 LSB. The running sum gives INL[1] = -0.125,
+# INL[2] = 0, INL[3] = -0.0625, INL[4] = 0, INL[5] = +0.0625 and INL[6] = 0.
+def test_worked_example_ideal_count_and_dnl():
+    result = linearity.from_histogram(example_counts())
+    print(f"ideal count {result.lsb}, DNL {result.dnl}")
+    assert result.bits == 3
+    assert result.lsb == 16
+    assert result.dnl[1] == -0.125
+    assert result.dnl[1:7] == (-0.125, 0.125, -0.0625, 0.0625, 0.0625, -0.0625)
+    assert result.dnl[0] == result.dnl[7] == 0
+
+
+def test_worked_example_inl_by_running_sum():
+    result = linearity.from_histogram(example_counts())
+    print(f"INL {result.inl}")
+    assert result.inl == (0.0, -0.125, 0.0, -0.0625, 0.0, 0.0625, 0.0, 0.0)
+    assert result.inl[2] == 0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the document prints INL[3] = 0.0625 LSB, "
+                   "but its own running sum DNL[1] + DNL[2] + DNL[3] = -0.125 + 0.125 - 0.0625 "
+                   "gives -0.0625 LSB (signoff/pending, luflad:linearity:histogram_example)")
+def test_worked_example_inl_3_as_printed():
+    result = linearity.from_histogram(example_counts())
+    print(f"INL[3] = {result.inl[3]} LSB against the printed 0.0625 LSB")
+    assert result.inl[3] == 0.0625
+
+
+def test_worked_example_worst_figures():
+    result = linearity.from_histogram(example_counts())
+    assert result.worst_dnl == -0.125
+    assert result.worst_inl == -0.125
+    assert result.missing == ()
+
+
+# Synthetic 6-bit transfer
+# The step errors sum to zero, so LSB_avg is the drawn step and DNL[n] is the
+# step error itself. INL is 0 below code 16, -0.1 from 16 to 31, +0.13 from 32
+# to 47 and +0.03 from 48. The offset is 3 mV over 6.25 mV = 0.48 LSB, and a
+# step 1% long makes the span 63 x 0.01 = 0.63 LSB long.
+STEP_ERRORS = {16: -0.1, 32: 0.23, 48: -0.1, 50: -0.03}
+IDEAL_STEP = 0.00625
+
+
+def synthetic_levels(step=IDEAL_STEP * 1.01, start=0.003):
+    levels = [start]
+    for code in range(1, 64):
+        levels.append(levels[-1] + step * (1 + STEP_ERRORS.get(code, 0.0)))
+    return levels
+
+
+def expected_inl(code):
+    return sum(error for step, error in STEP_ERRORS.items() if step <= code)
+
+
+def test_synthetic_transfer_recovers_step_errors():
+    result = linearity.from_levels(synthetic_levels(), ideal_zero=0.0, ideal_step=IDEAL_STEP)
+    print(f"worst DNL {result.worst_dnl:+.6f}, worst INL {result.worst_inl:+.6f}, "
+          f"offset {result.offset_lsb:+.6f}, gain error {result.gain_error_lsb:+.6f} LSB")
+    assert result.bits == 6
+    for code in range(1, 64):
+        assert result.dnl[code] == pytest.approx(STEP_ERRORS.get(code, 0.0), abs=RECOVERY)
+        assert result.inl[code] == pytest.approx(expected_inl(code), abs=RECOVERY)
+    assert result.worst_dnl == pytest.approx(0.23, abs=RECOVERY)
+    assert result.worst_inl == pytest.approx(0.13, abs=RECOVERY)
+    assert result.offset_lsb == pytest.approx(0.48, abs=RECOVERY)
+    assert result.gain_error_lsb == pytest.approx(0.63, abs=RECOVERY)
+    assert result.non_monotonic == ()
+
+
+def test_falling_transfer_has_the_same_dnl():
+    rising = linearity.from_levels(synthetic_levels())
+    falling = linearity.from_levels([-level for level in synthetic_levels()])
+    assert falling.lsb == pytest.approx(-rising.lsb)
+    assert falling.dnl == pytest.approx(rising.dnl, abs=1e-12)
+    assert falling.inl == pytest.approx(rising.inl, abs=1e-12)
+
+
+def test_no_ideal_gives_no_offset_or_gain():
+    result = linearity.from_levels(synthetic_levels())
+    assert result.offset_lsb is None and result.gain_error_lsb is None
+
+
+# Ramp through a quantizer with known transitions
+def known_transitions(bits=6, seed=11):
+    """Transitions T[1] to T[2^n - 1] in LSB, each moved by up to 0.2 LSB."""
+    generator = numpy.random.default_rng(seed)
+    ideal = numpy.arange(1, 2 ** bits, dtype=float)
+    return ideal + generator.uniform(-0.2, 0.2, ideal.size)
+
+
+def quantize(values, transitions):
+    """Code of each value: the number of transitions at or below it."""
+    return numpy.searchsorted(transitions, values, side="right")
+
+
+def test_ramp_through_known_quantizer():
+    transitions = known_transitions()
+    ramp = numpy.arange(-1.0, 65.0, 1 / 20000)
+    hits = numpy.bincount(quantize(ramp, transitions), minlength=64)
+    result = linearity.from_histogram(hits[1:63])
+
+    # Expected from the transitions
+    widths = numpy.diff(transitions)
+    average = (transitions[-1] - transitions[0]) / 62
+    expected_dnl = widths / average - 1
+    expected_inl = (transitions[1:] - transitions[0]) / average - numpy.arange(1, 63)
+    errors = [abs(result.dnl[code] - expected_dnl[code - 1]) for code in range(1, 63)]
+    inl_errors = [abs(result.inl[code] - expected_inl[code - 1]) for code in range(1, 63)]
+    print(f"{len(ramp)} ramp samples: largest DNL error {max(errors):.2e} LSB, "
+          f"largest INL error {max(inl_errors):.2e} LSB, worst DNL {result.worst_dnl:+.4f} LSB")
+    assert max(errors) <= RECOVERY
+    assert max(inl_errors) <= RECOVERY
+
+
+# Sine through a quantizer
+SINE_PEAK = 33.0
+
+
+def sine_hits(transitions, samples=2 ** 20, periods=4099):
+    """Hits of each code for a coherent sine centred on the mid-scale transition."""
+    phase = 2 * numpy.pi * periods * numpy.arange(samples) / samples + 0.1234
+    values = 32 + SINE_PEAK * numpy.sin(phase)
+    return numpy.bincount(quantize(values, transitions), minlength=64)
+
+
+def test_sine_through_ideal_quantizer_reads_flat():
+    hits = sine_hits(numpy.arange(1, 64, dtype=float))
+    flat = linearity.from_histogram(hits[1:63], sine_amplitude=SINE_PEAK)
+    ramp = linearity.from_histogram(hits[1:63])
+    print(f"sine shape: worst DNL {flat.worst_dnl:+.2e} LSB; read as a ramp: {ramp.worst_dnl:+.3f} LSB")
+    assert abs(flat.worst_dnl) <= RECOVERY
+    assert abs(flat.worst_inl) <= RECOVERY
+    assert abs(ramp.worst_dnl) > 1
+
+
+def test_sine_recovers_widths_near_mid_scale():
+    transitions = numpy.arange(1, 64, dtype=float)
+    transitions[30] += 0.1
+    transitions[33] -= 0.15
+    result = linearity.from_histogram(sine_hits(transitions)[1:63], sine_amplitude=SINE_PEAK)
+    print(f"DNL[30] {result.dnl[30]:+.5f}, DNL[31] {result.dnl[31]:+.5f}, "
+          f"DNL[33] {result.dnl[33]:+.5f}, DNL[34] {result.dnl[34]:+.5f} LSB")
+    assert result.dnl[30] == pytest.approx(0.1, abs=RECOVERY)
+    assert result.dnl[31] == pytest.approx(-0.1, abs=RECOVERY)
+    assert result.dnl[33] == pytest.approx(-0.15, abs=RECOVERY)
+    assert result.dnl[34] == pytest.approx(0.15, abs=RECOVERY)
+
+
+# The sine shape is first order: near the ends the density is steep, so a
+# moved transition reads as the density's share over the moved code rather
+# than as the width change alone.
+def test_sine_reads_outer_widths_to_first_order():
+    transitions = numpy.arange(1, 64, dtype=float)
+    transitions[1] += 0.1
+    result = linearity.from_histogram(sine_hits(transitions)[1:63], sine_amplitude=SINE_PEAK)
+
+    # Expected share ratios from the arcsine
+    def share(low, high):
+        return math.asin(high / SINE_PEAK) - math.asin(low / SINE_PEAK)
+    wider = share(-31, -29.9) / share(-31, -30) - 1
+    narrower = share(-29.9, -29) / share(-30, -29) - 1
+    print(f"transition 2 moved by +0.1 LSB: DNL[1] {result.dnl[1]:+.4f}, DNL[2] {result.dnl[2]:+.4f} LSB, "
+          f"arcsine shares {wider:+.4f}, {narrower:+.4f}")
+    assert result.dnl[1] == pytest.approx(wider, abs=RECOVERY)
+    assert result.dnl[2] == pytest.approx(narrower, abs=RECOVERY)
+    assert abs(result.dnl[1] - 0.1) > 0.005
+
+
+# Hand calculation: a 2-bit sine of peak 1 LSB puts asin(0)/pi - asin(-1)/pi
+# = 0.5 of its samples in code 1 and 0.5 in code 2.
+def test_sine_probabilities_match_hand_calculation():
+    assert linearity.sine_probabilities(2, 1.0) == pytest.approx([0.5, 0.5])
+    half = math.asin(0.5) / math.pi
+    assert linearity.sine_probabilities(2, 2.0) == pytest.approx([half, half])
+
+
+@pytest.mark.parametrize("amplitude, accepted", [(31.0, True), (30.999, False)])
+def test_sine_must_reach_the_outer_transitions(amplitude, accepted):
+    if accepted:
+        assert len(linearity.sine_probabilities(6, amplitude)) == 62
+    else:
+        with pytest.raises(ValueError, match="does not reach the outer transitions"):
+            linearity.sine_probabilities(6, amplitude)
+
+
+# Worst of unequal values in both orders
+@pytest.mark.parametrize("first, second, expected", [
+    (0.2, -0.3, -0.3),
+    (-0.3, 0.2, -0.3),
+    (-0.2, 0.3, 0.3),
+    (0.3, -0.2, 0.3),
+])
+def test_worst_dnl_and_inl_in_both_orders(first, second, expected):
+    errors = {10: first, 11: -first, 50: second, 51: -second}
+    levels = [0.0]
+    for code in range(1, 64):
+        levels.append(levels[-1] + 1 + errors.get(code, 0.0))
+    result = linearity.from_levels(levels)
+    print(f"errors {first:+}, {second:+}: worst DNL {result.worst_dnl:+.3f}, INL {result.worst_inl:+.3f}")
+    assert result.worst_dnl == pytest.approx(expected)
+    assert result.worst_inl == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("counts, expected", [
+    ([16, 10, 20, 18, 16, 16], -0.375),
+    ([16, 20, 10, 18, 16, 16], -0.375),
+    ([16, 22, 12, 14, 16, 16], 0.375),
+    ([16, 12, 22, 14, 16, 16], 0.375),
+])
+def test_worst_of_a_histogram_in_both_orders(counts, expected):
+    result = linearity.from_histogram(counts)
+    assert result.worst_dnl == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.1, -0.2], -0.2),
+    ([-0.2, 0.1], -0.2),
+    ([0.3, -0.2], 0.3),
+    ([-0.2, 0.3], 0.3),
+    ([0.2, -0.2], 0.2),
+    ([-0.2, 0.2], -0.2),
+    ([0.0], 0.0),
+])
+def test_worst_keeps_the_sign_of_the_largest_magnitude(values, expected):
+    assert linearity.worst(values) == expected
+
+
+@pytest.mark.parametrize("values, message", [
+    ([], "no values"),
+    ([0.1, float("nan")], "not a finite number"),
+    ([0.1, "0.2"], "not a finite number"),
+    ([True], "not a finite number"),
+])
+def test_worst_refuses_bad_values(values, message):
+    with pytest.raises(ValueError, match=message):
+        linearity.worst(values)
+
+
+# Reported limits
+@pytest.mark.parametrize("step, reported", [(-0.001, True), (0.0, False), (0.001, False)])
+def test_step_just_past_flat_is_reported_non_monotonic(step, reported):
+    levels = [float(code) for code in range(64)]
+    levels[33:] = [level - 1 + step for level in levels[33:]]
+    result = linearity.from_levels(levels)
+    print(f"step into code 33 of {step:+} V: non-monotonic codes {result.non_monotonic}")
+    assert result.non_monotonic == ((33,) if reported else ())
+
+
+@pytest.mark.parametrize("count, missing", [(0, (3,)), (1, ())])
+def test_empty_code_is_reported_missing(count, missing):
+    counts = [16, 16, count, 16, 16, 16]
+    result = linearity.from_histogram(counts)
+    assert result.missing == missing
+    if missing:
+        assert result.dnl[3] == -1
+
+
+# Bad inputs
+@pytest.mark.parametrize("levels, message", [
+    (None, "no levels given"),
+    ([], "levels are empty"),
+    ("0123", "not text"),
+    (5.0, "must be a sequence"),
+    ([0.0, 1.0, "2", 3.0], "not a finite number"),
+    ([0.0, 1.0, float("nan"), 3.0], "not a finite number"),
+    ([0.0, 1.0, 2.0, float("inf")], "not a finite number"),
+    ([0.0, True, 2.0, 3.0], "not a finite number"),
+    ([0.0, 1.0], "is not 2\\^n for any n of 2 or more"),
+    (list(range(63)), "63 levels is not 2\\^n"),
+    (list(range(65)), "65 levels is not 2\\^n"),
+    ([1.0, 2.0, 0.0, 1.0], "end levels are equal"),
+])
+def test_bad_levels_are_refused(levels, message):
+    with pytest.raises(ValueError, match=message):
+        linearity.from_levels(levels)
+
+
+@pytest.mark.parametrize("ideal, message", [
+    ({"ideal_zero": 0.0}, "give both"),
+    ({"ideal_step": 1.0}, "give both"),
+    ({"ideal_zero": 0.0, "ideal_step": 0.0}, "must not be zero"),
+    ({"ideal_zero": "0", "ideal_step": 1.0}, "not a finite number"),
+])
+def test_bad_ideal_is_refused(ideal, message):
+    with pytest.raises(ValueError, match=message):
+        linearity.from_levels([0.0, 1.0, 2.0, 3.0], **ideal)
+
+
+@pytest.mark.parametrize("counts, message", [
+    (None, "no counts given"),
+    ([], "counts are empty"),
+    ([16, 16, "16", 16, 16, 16], "not a finite number"),
+    ([16, 16, None, 16, 16, 16], "not a finite number"),
+    ([16, 16, -1, 16, 16, 16], "count -1 is negative"),
+    ([16, 16, 14.5, 16, 16, 16], "not a whole number"),
+    ([0, 0, 0, 0, 0, 0], "every count is zero"),
+    ([16, 16, 16, 16, 16], "5 counts is not 2\\^n - 2"),
+    ([16] * 7, "7 counts is not 2\\^n - 2"),
+    ([16] * 64, "64 counts is not 2\\^n - 2"),
+])
+def test_bad_counts_are_refused(counts, message):
+    with pytest.raises(ValueError, match=message):
+        linearity.from_histogram(counts)
+
+
+@pytest.mark.parametrize("amplitude", [float("nan"), "33", 0.0, -33.0])
+def test_bad_sine_amplitude_is_refused(amplitude):
+    with pytest.raises(ValueError):
+        linearity.from_histogram([16] * 62, sine_amplitude=amplitude)
+
+
+# Command line
+def test_command_line_prints_figures(capsys):
+    assert linearity.main(["levels", str(LEVELS), "--ideal-zero", "0", "--ideal-step", "1"]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    figures = ladder.read_figures(output, ["dnl_lsb", "inl_lsb", "lsb", "offset_lsb", "gain_error_lsb",
+                                           "non_monotonic_steps", "missing_codes"])
+    assert figures == {"dnl_lsb": 0.25, "inl_lsb": 0.25, "lsb": 1.0, "offset_lsb": 0.5,
+                       "gain_error_lsb": 0.0, "non_monotonic_steps": 0, "missing_codes": 0}
+
+
+def test_command_line_reads_a_histogram():
+    print("running python -m luflad.linearity histogram on the worked example")
+    result = subprocess.run([sys.executable, "-m", "luflad.linearity", "histogram", str(EXAMPLE)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    figures = ladder.read_figures(result.stdout, ["dnl_lsb", "inl_lsb", "lsb", "missing_codes"])
+    assert figures == {"dnl_lsb": -0.125, "inl_lsb": -0.125, "lsb": 16.0, "missing_codes": 0}
+
+
+def test_command_line_names_a_non_monotonic_step(tmp_path, capsys):
+    source = tmp_path / "levels.txt"
+    source.write_text("0 0.0\n1 1.0\n2 0.9\n3 3.0\n")
+    assert linearity.main(["levels", str(source)]) == 0
+    captured = capsys.readouterr()
+    assert "non_monotonic_steps = 1" in captured.out
+    assert "step into code 2 runs against the transfer" in captured.err
+
+
+@pytest.mark.parametrize("shape, text, message", [
+    ("levels", "0 0.0\n1 1.0\n2 2.0\n", "3 levels is not 2\\^n"),
+    ("levels", "0 0.0\n1 1.0\n2 two\n3 3.0\n", "line 3: .* is not two numbers"),
+    ("levels", "0 0.0\n1 1.0 5\n2 2.0\n3 3.0\n", "line 2: need a code and a level"),
+    ("levels", "0 0.0\n1 1.0\n1 2.0\n3 3.0\n", "line 3: code 1 is given twice"),
+    ("levels", "0 0.0\n1.5 1.0\n2 2.0\n3 3.0\n", "code 1.5 is not a whole number"),
+    ("levels", "0 0.0\n1 1.0\n3 3.0\n4 4.0\n", "must run from 0 without a gap"),
+    ("levels", "# nothing\n", "holds no levels"),
+    ("histogram", "0 16\n1 16\n", "must run from 1 without a gap"),
+    ("histogram", "1 16\n2 -3\n", "count -3 is negative"),
+])
+def test_command_line_refuses_a_garbled_file(tmp_path, capsys, shape, text, message):
+    source = tmp_path / "input.txt"
+    source.write_text(text)
+    assert linearity.main([shape, str(source)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert re.search(message, captured.err), captured.err
+
+
+def test_command_line_refuses_a_missing_file(tmp_path, capsys):
+    assert linearity.main(["levels", str(tmp_path / "absent.txt")]) == 1
+    assert "No such file" in capsys.readouterr().err

@@ -1,0 +1,241 @@
+# THD reduction on known tones
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+from luflad import ladder, spectrum
+
+ROOT = Path(__file__).parent.parent
+DECK = Path(__file__).parent / "cases" / "known_harmonics.cir"
+POINTS = 256
+CYCLES = 3
+RUN_LIMIT = 120
+
+# Hand values of the deck's tone, as fractions of the fundamental
+DECK_HARMONICS = {2: 0.005, 3: 0.01, 4: 0.0, 5: 0.0}
+DECK_THD_DBC = 20 * math.log10(math.hypot(0.005, 0.01))
+
+
+def tone(harmonics, points=POINTS, cycles=CYCLES, offset=0.9, amplitude=0.4):
+    """Samples of a tone with {order: fraction of the fundamental} harmonics."""
+    phase = 2 * numpy.pi * cycles * numpy.arange(points) / points
+    samples = offset + amplitude * numpy.sin(phase + 0.3)
+    for order, fraction in harmonics.items():
+        samples = samples + amplitude * fraction * numpy.sin(order * phase - 0.7 * order)
+    return samples
+
+
+def db(fraction):
+    return 20 * math.log10(fraction)
+
+
+# Synthetic tones
+def test_third_harmonic_of_one_percent_reads_minus_40_dbc():
+    figure = spectrum.thd(tone({3: 0.01}), CYCLES)
+    print(f"1% third harmonic: {figure:.4f} dBc")
+    assert figure == pytest.approx(-40.0, abs=0.1)
+
+
+@pytest.mark.parametrize("order", [2, 3, 4, 5])
+def test_each_counted_harmonic_reads_alone(order):
+    figure = spectrum.thd(tone({order: 0.003}), CYCLES)
+    assert figure == pytest.approx(db(0.003), abs=0.01)
+
+
+@pytest.mark.parametrize("order", [6, 7])
+def test_harmonics_past_the_fifth_are_left_out(order):
+    figure = spectrum.thd(tone({3: 0.01, order: 0.05}), CYCLES)
+    print(f"1% third with 5% of harmonic {order}: {figure:.4f} dBc")
+    assert figure == pytest.approx(-40.0, abs=0.01)
+
+
+def test_larger_harmonic_sets_thd_in_both_orders():
+    low_first = spectrum.thd(tone({2: 0.002, 5: 0.02}), CYCLES)
+    high_first = spectrum.thd(tone({2: 0.02, 5: 0.002}), CYCLES)
+    expected = db(math.hypot(0.002, 0.02))
+    assert low_first == pytest.approx(expected, abs=0.01)
+    assert high_first == pytest.approx(expected, abs=0.01)
+
+
+def test_record_length_sets_no_scale():
+    short = spectrum.thd(tone({3: 0.01}, points=64), CYCLES)
+    long = spectrum.thd(tone({3: 0.01}, points=1024, cycles=7), 7)
+    assert short == pytest.approx(-40.0, abs=0.01)
+    assert long == pytest.approx(-40.0, abs=0.01)
+
+
+# Coherence limit
+@pytest.mark.parametrize("extra_cycles, refused", [(0.00015, False), (0.0002, True), (0.01, True)])
+def test_record_off_whole_periods_is_refused(extra_cycles, refused):
+    phase = 2 * numpy.pi * (CYCLES + extra_cycles) * numpy.arange(POINTS) / POINTS
+    samples = 0.4 * numpy.sin(phase + 0.3) + 0.004 * numpy.sin(3 * phase)
+    if refused:
+        with pytest.raises(ValueError, match="not coherent"):
+            spectrum.thd(samples, CYCLES)
+    else:
+        print(f"{extra_cycles} cycles off: {spectrum.thd(samples, CYCLES):.3f} dBc")
+        assert spectrum.thd(samples, CYCLES) == pytest.approx(-40.0, abs=0.1)
+
+
+@pytest.mark.parametrize("spur_dbc, refused", [(-70.1, False), (-69.9, True)])
+def test_power_between_harmonics_just_past_the_limit(spur_dbc, refused):
+    # Put a spur in bin 7, which is no multiple of three
+    samples = tone({3: 0.01}) + 0.4 * 10 ** (spur_dbc / 20) * numpy.cos(2 * numpy.pi * 7 * numpy.arange(POINTS) / POINTS)
+    powers, between = spectrum.harmonic_powers(samples, CYCLES)
+    print(f"spur at {spur_dbc} dBc: {10 * math.log10(between / powers[1]):.3f} dBc between harmonics")
+    if refused:
+        with pytest.raises(ValueError, match="not coherent"):
+            spectrum.thd(samples, CYCLES)
+    else:
+        assert spectrum.thd(samples, CYCLES) == pytest.approx(-40.0, abs=0.01)
+
+
+# Bad inputs
+@pytest.mark.parametrize("samples, cycles, message", [
+    (None, CYCLES, "no samples"),
+    ([], CYCLES, "empty"),
+    ("0.1 0.2", CYCLES, "not text"),
+    (3.0, CYCLES, "must be a sequence"),
+    ([0.1] * 255 + [float("nan")], CYCLES, "not a finite number"),
+    ([0.1] * 255 + ["0.1"], CYCLES, "not a finite number"),
+    ([0.1] * 255 + [True], CYCLES, "not a finite number"),
+    (tone({}), 1, "2 or more"),
+    (tone({}), 0, "2 or more"),
+    (tone({}), 2.5, "whole number"),
+    (tone({}), True, "whole number"),
+    (tone({}, points=30), CYCLES, "at or past Nyquist"),
+    ([0.5] * POINTS, CYCLES, "no power at 3 cycles"),
+])
+def test_bad_record_is_refused(samples, cycles, message):
+    with pytest.raises(ValueError, match=message):
+        spectrum.thd(samples, cycles)
+
+
+def test_shortest_record_is_accepted():
+    assert spectrum.thd(tone({3: 0.01}, points=31), CYCLES) == pytest.approx(-40.0, abs=0.01)
+
+
+# Command line
+def write_record(path, samples, step=1e-7):
+    path.write_text("".join(f" {index * step:.8e}  {value:.8e} \n" for index, value in enumerate(samples)))
+
+
+def test_command_line_prints_thd(tmp_path, capsys):
+    write_record(tmp_path / "record.txt", tone({3: 0.01}))
+    assert spectrum.main([str(tmp_path / "record.txt"), "--cycles", "3"]) == 0
+    figures = ladder.read_figures(capsys.readouterr().out, ["thd_dbc"])
+    assert figures["thd_dbc"] == pytest.approx(-40.0, abs=0.001)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0 0.1\n1e-7 0.2 0.3\n", "line 2: need a time and a value"),
+    ("0 0.1\n1e-7 x\n", "line 2: .* is not two numbers"),
+    ("0 0.1\n", "fewer than two samples"),
+    ("0 0.1\n1e-7 0.2\n3e-7 0.3\n", "not evenly spaced"),
+    ("0 0.1\n0 0.2\n", "not evenly spaced"),
+])
+def test_command_line_refuses_a_garbled_record(tmp_path, capsys, text, message):
+    (tmp_path / "record.txt").write_text(text)
+    assert spectrum.main([str(tmp_path / "record.txt"), "--cycles", "3"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert re.search(message, captured.err), captured.err
+
+
+def test_command_line_refuses_a_missing_file(tmp_path, capsys):
+    assert spectrum.main([str(tmp_path / "absent.txt"), "--cycles", "3"]) == 1
+    assert "No such file" in capsys.readouterr().err
+
+
+# ngspice's own fourier on the same waveform
+@pytest.fixture(scope="module")
+def ngspice_run(tmp_path_factory):
+    # Set up one run folder
+    folder = tmp_path_factory.mktemp("known_harmonics")
+    shutil.copy(DECK, folder / DECK.name)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+    # Run ngspice on one thread
+    print(f"running ngspice in {folder}")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=RUN_LIMIT)
+    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert not re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M), result.stdout[-2000:]
+    return folder, result.stdout
+
+
+def fourier_table(output):
+    """THD in dBc and {order: normalised magnitude} from ngspice's fourier printout."""
+    header = re.search(r"No\. Harmonics:\s*6, THD:\s*(\S+)\s*%", output)
+    assert header, "ngspice printed no fourier analysis of six harmonics"
+    rows = dict((int(order), float(normalised)) for order, normalised in
+                re.findall(r"^\s*(\d)\s+\S+\s+\S+\s+\S+\s+(\S+)\s+\S+\s*$", output, re.M))
+    assert sorted(rows) == [0, 1, 2, 3, 4, 5], rows
+    return db(float(header[1]) / 100), rows
+
+
+def test_thd_agrees_with_ngspice_fourier(ngspice_run):
+    folder, output = ngspice_run
+    reference, rows = fourier_table(output)
+
+    # Reduce the record as the thd bench's post script would
+    result = subprocess.run([sys.executable, "-m", "luflad.spectrum", str(folder / "record.txt"),
+                             "--cycles", str(CYCLES)], cwd=ROOT, capture_output=True, text=True,
+                            timeout=RUN_LIMIT)
+    assert result.returncode == 0, result.stderr
+    figure = ladder.read_figures(result.stdout, ["thd_dbc"])["thd_dbc"]
+    print(f"THD: luflad.spectrum {figure:.3f} dBc, ngspice fourier {reference:.3f} dBc, "
+          f"hand value {DECK_THD_DBC:.3f} dBc")
+    assert figure == pytest.approx(reference, abs=0.5)
+    assert figure == pytest.approx(DECK_THD_DBC, abs=0.1)
+
+
+def test_each_harmonic_agrees_with_ngspice_fourier(ngspice_run):
+    folder, output = ngspice_run
+    _, rows = fourier_table(output)
+    samples = spectrum.read_record((folder / "record.txt").read_text())
+    powers, _ = spectrum.harmonic_powers(samples, CYCLES)
+    for order in range(2, 6):
+        ours = math.sqrt(powers[order] / powers[1])
+        print(f"harmonic {order}: luflad.spectrum {ours:.6f}, ngspice {rows[order]:.6f}, "
+              f"deck {DECK_HARMONICS[order]}")
+        assert ours == pytest.approx(rows[order], abs=1e-5)
+        assert ours == pytest.approx(DECK_HARMONICS[order], abs=1e-5)
+
+
+# Reductions with a planted error, each worked from the same record, must
+# land more than 0.5 dB from ngspice's figure, so that the comparison above
+# would catch them.
+def test_comparison_catches_a_factor_of_two_or_a_swapped_order(ngspice_run):
+    folder, output = ngspice_run
+    reference, _ = fourier_table(output)
+    samples = numpy.asarray(spectrum.read_record((folder / "record.txt").read_text()))
+    amplitude = numpy.abs(numpy.fft.rfft(samples))
+    fundamental = amplitude[CYCLES]
+
+    def ratio_db(orders, scale=1.0):
+        return db(scale * math.sqrt(sum(amplitude[order * CYCLES] ** 2 for order in orders)) / fundamental)
+
+    wrong = {
+        "harmonics doubled": ratio_db(range(2, 6), scale=2.0),
+        "harmonics halved": ratio_db(range(2, 6), scale=0.5),
+        "power ratio in 20 log": 2 * ratio_db(range(2, 6)),
+        "orders 3 to 6": ratio_db(range(3, 7)),
+        "orders 2 to 6": ratio_db(range(2, 7)),
+        "orders 1 to 4": ratio_db(range(1, 5)),
+        "fundamental over harmonics": -ratio_db(range(2, 6)),
+        "bins 2 to 5": db(max(math.sqrt(sum(amplitude[2:6] ** 2)), 1e-30) / fundamental),
+    }
+    for name, value in wrong.items():
+        print(f"{name}: {value:.3f} dBc against ngspice {reference:.3f} dBc")
+        assert abs(value - reference) > 0.5, name

@@ -46,11 +46,37 @@ The ladder's ports are labelled on met1, and its signal pins sit within 2.5 um o
 | TERM | top | End of the 2R termination, to the always-on gate |
 | VSS | bottom | Substrate taps and dummies |
 
-## Layout
+## Linearity and THD
+
+The benches reduce their levels and waveforms with two modules of the package, which their post scripts call from the command line. Each prints its figures as `name = value` lines on standard output, writes its complaints to standard error, and exits with 1 on an input that it refuses.
+
+`luflad.linearity` follows "ADC - Static Parameters" (sections "Differential Non-Linearity Error (DNL)", "Integral Non-Linearity Error (INL)" and "How to Test Static Parameters"). From one level for each code (`from_levels`), LSB_avg is the end-point step, DNL[n] is the step into code n in LSB_avg less 1, and INL is the running sum of DNL with INL[0] = INL[full scale] = 0. A falling transfer gives a negative LSB_avg and the same DNL. Offset and gain error need the ideal transfer `ideal_zero + code x ideal_step`, and are given in ideal steps. From the hits of codes 1 to 2^n - 2 (`from_histogram`), DNL[i] is the count over the ideal count less 1. The ideal count is the mean for a ramp. For a sine centred on mid-scale, give its peak in LSB and the ideal count follows the arcsine density of the histogram-testing section of "Chapter 6: A/D and D/A Converters". The sine shape is exact near mid-scale and first order near the ends, where the density is steep. Moving the transition between codes 1 and 2 of a 6-bit quantizer by 0.1 LSB, under a sine of 33 LSB peak, reads DNL of +0.090 and -0.106 LSB (`tests/test_linearity.py::test_sine_reads_outer_widths_to_first_order`).
+
+    python -m luflad.linearity levels FILE [--ideal-zero V --ideal-step V]
+    python -m luflad.linearity histogram FILE [--sine-amplitude LSB]
+
+FILE holds two columns, the code and its level or hits, with `#` comments. Levels run from code 0 and hits from code 1, without a gap.
+
+| Figure | Meaning |
+|---|---|
+| `dnl_lsb`, `inl_lsb` | Worst DNL and INL, each the signed value of largest magnitude (the first of equal ones) |
+| `lsb` | LSB_avg in the levels' unit, or the hits per LSB of a histogram |
+| `offset_lsb`, `gain_error_lsb` | Error of code 0's level and of the end-point span, printed only when the ideal is given |
+| `non_monotonic_steps` | Steps that run against the end-point line (DNL below -1). Each one's code goes to standard error |
+| `missing_codes` | Codes with no hits. Each one goes to standard error |
+
+`luflad.spectrum` gives THD over harmonics 2 to 5, as in the THD section of "Chapter 6: A/D and D/A Converters", from a record that holds a whole number of periods (at least two). It refuses a record whose bins between harmonics hold more than -70 dBc of the fundamental's power, which is what a record off whole periods shows, and it refuses a fifth harmonic at or past Nyquist.
+
+    python -m luflad.spectrum FILE --cycles 3 [--name thd_dbc]
+
+FILE holds the evenly spaced (time, value) rows that ngspice's `wrdata` writes. The printed figure is `thd_dbc`.
+
+## Repository
 
 | Path | Contents |
 |---|---|
 | `luflad/layout` | Rules, the high_po unit, the resistor row, taps, track routing, cells |
+| `luflad/linearity.py`, `luflad/spectrum.py` | Linearity and THD reduction |
 | `luflad/ladder.py` | Reduction of the ladder's leg currents, and each leg's extracted wiring |
 | `luflad/extraction.py` | Reading of extracted netlists, and nodal analysis of their wire resistors |
 | `cells/` | SPICE schematics and the scripts that type them out |
