@@ -6,6 +6,8 @@ import numbers
 import sys
 from dataclasses import dataclass
 
+from luflad.columns import read_pairs
+
 
 @dataclass(frozen=True)
 class Linearity:
@@ -186,18 +188,9 @@ def read_columns(text, what):
     Codes must be whole numbers, each once. Rows are returned in code order.
     """
     rows = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split("#", 1)[0].split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise ValueError(f"line {number}: need a code and a {what}, got {line.strip()!r}")
-        try:
-            code, value = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise ValueError(f"line {number}: {line.strip()!r} is not two numbers") from None
-        if not math.isfinite(code) or code != int(code) or code < 0:
-            raise ValueError(f"line {number}: code {fields[0]} is not a whole number")
+    for number, code, value in read_pairs(text, "code", what):
+        if code != int(code) or code < 0:
+            raise ValueError(f"line {number}: code {code:g} is not a whole number")
         if int(code) in rows:
             raise ValueError(f"line {number}: code {int(code)} is given twice")
         rows[int(code)] = value

@@ -7,6 +7,8 @@ import sys
 
 import numpy
 
+from luflad.columns import read_pairs
+
 HARMONICS = range(2, 6)
 
 # Power in the bins between harmonics, relative to the fundamental, above
@@ -85,19 +87,9 @@ def thd(samples, cycles):
 
 def read_record(text):
     """Values of a (time, value) file as ngspice's wrdata writes it, evenly spaced."""
-    times, values = [], []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split("#", 1)[0].split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise ValueError(f"line {number}: need a time and a value, got {line.strip()!r}")
-        try:
-            time, value = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise ValueError(f"line {number}: {line.strip()!r} is not two numbers") from None
-        times.append(time)
-        values.append(value)
+    rows = read_pairs(text, "time", "value")
+    times = [time for _, time, _ in rows]
+    values = [value for _, _, value in rows]
     if len(times) < 2:
         raise ValueError("the file holds fewer than two samples")
 

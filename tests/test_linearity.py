@@ -378,6 +378,8 @@ def test_command_line_names_a_non_monotonic_step(tmp_path, capsys):
     ("levels", "0 0.0\n1.5 1.0\n2 2.0\n3 3.0\n", "code 1.5 is not a whole number"),
     ("levels", "0 0.0\n1 1.0\n3 3.0\n4 4.0\n", "must run from 0 without a gap"),
     ("levels", "# nothing\n", "holds no levels"),
+    ("levels", "0 0.0\n1 nan\n2 2.0\n3 3.0\n", "line 2: .* is not two finite numbers"),
+    ("levels", "0 0.0\n1 1.0\n2 2.0\ninf 3.0\n", "line 4: .* is not two finite numbers"),
     ("histogram", "0 16\n1 16\n", "must run from 1 without a gap"),
     ("histogram", "1 16\n2 -3\n", "count -3 is negative"),
 ])

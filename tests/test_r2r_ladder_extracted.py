@@ -43,24 +43,17 @@ def netlist(extracted):
 
 
 @pytest.fixture(scope="module")
-def currents(extracted, tmp_path_factory):
+def currents(extracted, tmp_path_factory, ngspice):
     # Set up one run folder
     folder = tmp_path_factory.mktemp("r2r_ladder_currents")
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     (folder / "models.spice").write_text(f".lib {kit} tt\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     shutil.copy(extracted, folder / "r2r_ladder.spice")
     shutil.copy(DECK, folder / DECK.name)
 
-    # Run ngspice on one thread
-    print(f"running ngspice in {folder}")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=RUN_LIMIT)
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    assert not re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M), result.stdout[-2000:]
-    return ladder.read_figures(result.stdout, NAMES)
+    # Run ngspice
+    output = ngspice(folder, DECK.name, RUN_LIMIT)
+    return ladder.read_figures(output, NAMES)
 
 
 def unit_value():

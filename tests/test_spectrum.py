@@ -1,7 +1,6 @@
 # THD reduction on known tones
 
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -141,6 +140,8 @@ def test_command_line_prints_thd(tmp_path, capsys):
     ("0 0.1\n", "fewer than two samples"),
     ("0 0.1\n1e-7 0.2\n3e-7 0.3\n", "not evenly spaced"),
     ("0 0.1\n0 0.2\n", "not evenly spaced"),
+    ("0 0.1\nnan 0.2\n2e-7 0.3\n", "line 2: .* is not two finite numbers"),
+    ("0 0.1\n1e-7 inf\n2e-7 0.3\n", "line 2: .* is not two finite numbers"),
 ])
 def test_command_line_refuses_a_garbled_record(tmp_path, capsys, text, message):
     (tmp_path / "record.txt").write_text(text)
@@ -157,21 +158,13 @@ def test_command_line_refuses_a_missing_file(tmp_path, capsys):
 
 # ngspice's own fourier on the same waveform
 @pytest.fixture(scope="module")
-def ngspice_run(tmp_path_factory):
+def ngspice_run(tmp_path_factory, ngspice):
     # Set up one run folder
     folder = tmp_path_factory.mktemp("known_harmonics")
     shutil.copy(DECK, folder / DECK.name)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
 
-    # Run ngspice on one thread
-    print(f"running ngspice in {folder}")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=RUN_LIMIT)
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    assert not re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M), result.stdout[-2000:]
-    return folder, result.stdout
+    # Run ngspice
+    return folder, ngspice(folder, DECK.name, RUN_LIMIT)
 
 
 def fourier_table(output):

@@ -1,0 +1,26 @@
+# Shared test fixtures
+
+import os
+import re
+import subprocess
+
+import pytest
+
+
+def run_ngspice(folder, deck, limit):
+    """Run one deck in batch mode on one thread in its own folder; return the output."""
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    print(f"running ngspice in {folder}")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=limit)
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    assert result.returncode == 0, output[-4000:]
+    assert not re.search(r"^\s*error", output, re.I | re.M), output[-4000:]
+    return result.stdout
+
+
+@pytest.fixture(scope="session")
+def ngspice():
+    return run_ngspice
