@@ -4,6 +4,7 @@ import math
 import re
 
 from luflad import extraction
+from luflad.inputs import finite_numbers
 from luflad.linearity import from_levels
 
 BITS = 6
@@ -38,12 +39,10 @@ def read_figures(text, names):
 
 
 def _check(currents):
-    currents = list(currents)
+    currents = finite_numbers(currents, "leg currents", "leg current")
     if len(currents) != BITS:
         raise ValueError(f"need {BITS} leg currents, LSB first; got {len(currents)}")
     for bit, current in enumerate(currents):
-        if isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current):
-            raise ValueError(f"leg {bit} current {current!r} is not a finite number")
         if current <= 0:
             raise ValueError(f"leg {bit} current {current} must be positive")
     return currents

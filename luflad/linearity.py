@@ -2,22 +2,24 @@
 
 import argparse
 import math
-import numbers
 import sys
 from dataclasses import dataclass
 
-from luflad.columns import read_pairs
+from luflad.inputs import finite_number, finite_numbers, read_pairs
 
 
 @dataclass(frozen=True)
 class Linearity:
-    """Static figures of one transfer, in LSB, with arrays indexed by code.
+    """Static figures of one transfer, with arrays indexed by code.
 
-    DNL[0] is 0 for levels and DNL[0] = DNL[full scale] = 0 for a histogram,
-    because those codes have no step of their own. lsb is LSB_avg in the
-    levels' unit, or the hits per LSB of a histogram. offset_lsb and
-    gain_error_lsb are None when no ideal transfer was given, and always for
-    a histogram, whose counts hold no input scale.
+    DNL and INL are in LSB_avg, and offset_lsb and gain_error_lsb in ideal
+    steps. DNL[0] is 0 for levels and DNL[0] = DNL[full scale] = 0 for a
+    histogram, because those codes have no step of their own. lsb is LSB_avg
+    in the levels' unit, or for a histogram the mean count of the inner
+    codes once the sine's density is divided out, which for a ramp is the
+    ideal count. offset_lsb and gain_error_lsb are None when no ideal
+    transfer was given, and always for a histogram, whose counts hold no
+    input scale.
     """
 
     bits: int
@@ -33,33 +35,9 @@ class Linearity:
 
 
 def worst(values):
-    """The value of largest magnitude, with its sign; the first of equal ones."""
-    values = list(values)
-    if not values:
-        raise ValueError("no values to take the worst of")
-    for value in values:
-        _number(value, "value")
+    """The value of largest magnitude, with its sign, and the first of equal ones."""
+    values = finite_numbers(values, "values", "value")
     return max(values, key=abs)
-
-
-def _number(value, what):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise ValueError(f"{what} {value!r} is not a finite number")
-    return float(value)
-
-
-def _sequence(values, what):
-    if values is None:
-        raise ValueError(f"no {what} given")
-    if isinstance(values, (str, bytes)):
-        raise ValueError(f"{what} must be a sequence of numbers, not text")
-    try:
-        values = list(values)
-    except TypeError:
-        raise ValueError(f"{what} must be a sequence of numbers") from None
-    if not values:
-        raise ValueError(f"{what} are empty")
-    return values
 
 
 def _bits(length, offset, what):
@@ -80,6 +58,11 @@ def _running_sum(dnl):
     return inl
 
 
+def _finite(figures, what):
+    if not all(math.isfinite(figure) for figure in figures):
+        raise ValueError(f"the {what} are too large to reduce in floating point")
+
+
 def from_levels(levels, ideal_zero=None, ideal_step=None):
     """DNL, INL, offset and gain error of one level for each code.
 
@@ -90,46 +73,46 @@ def from_levels(levels, ideal_zero=None, ideal_step=None):
     and gain_error_lsb the end-point span's error, both in ideal steps. A
     step that runs against LSB_avg is listed in non_monotonic by its code.
     """
-    levels = [_number(level, "level") for level in _sequence(levels, "levels")]
+    levels = finite_numbers(levels, "levels", "level")
     bits = _bits(len(levels), 0, "levels")
     full_scale = len(levels) - 1
 
-    # End-point step
+    # Take the end-point step
     lsb = (levels[full_scale] - levels[0]) / full_scale
     if lsb == 0:
         raise ValueError("the end levels are equal, so there is no LSB")
 
-    # Steps and their sum
+    # Normalise the steps and sum them
     dnl = [0.0] + [(levels[code] - levels[code - 1]) / lsb - 1 for code in range(1, len(levels))]
+    _finite([lsb, *dnl], "levels")
     inl = _running_sum(dnl)
     non_monotonic = tuple(code for code in range(1, len(levels)) if dnl[code] < -1)
 
-    # Offset and gain against the ideal line
+    # Compare the end codes with the ideal line
     if (ideal_zero is None) != (ideal_step is None):
         raise ValueError("give both ideal_zero and ideal_step, or neither")
     offset = gain_error = None
     if ideal_step is not None:
-        ideal_zero = _number(ideal_zero, "ideal_zero")
-        ideal_step = _number(ideal_step, "ideal_step")
+        ideal_zero = finite_number(ideal_zero, "ideal_zero")
+        ideal_step = finite_number(ideal_step, "ideal_step")
         if ideal_step == 0:
             raise ValueError("ideal_step must not be zero")
         offset = (levels[0] - ideal_zero) / ideal_step
         gain_error = (levels[full_scale] - levels[0] - full_scale * ideal_step) / ideal_step
+        _finite([offset, gain_error], "levels")
 
     return Linearity(bits, tuple(dnl), tuple(inl), lsb, worst(dnl[1:]), worst(inl),
                      offset, gain_error, non_monotonic, ())
 
 
 def _counts(counts):
-    checked = []
-    for count in _sequence(counts, "counts"):
-        count = _number(count, "count")
+    counts = finite_numbers(counts, "counts", "count")
+    for count in counts:
         if count < 0:
             raise ValueError(f"count {count:g} is negative")
         if count != int(count):
             raise ValueError(f"count {count:g} is not a whole number")
-        checked.append(count)
-    return checked
+    return counts
 
 
 def sine_probabilities(bits, amplitude):
@@ -137,10 +120,11 @@ def sine_probabilities(bits, amplitude):
 
     Code k spans (k - 2^(n-1)) to (k + 1 - 2^(n-1)) LSB from mid-scale, and
     the sine's peak is amplitude LSB, so the share is the difference of the
-    arcsines at the code's edges over pi. The peak must reach the outer
-    transitions at +/-(2^(n-1) - 1) LSB.
+    arcsines at the code's edges over pi. This is the lecture's P(n) with its
+    one-based n = k + 1. The peak must reach the outer transitions at
+    +/-(2^(n-1) - 1) LSB.
     """
-    amplitude = _number(amplitude, "amplitude")
+    amplitude = finite_number(amplitude, "amplitude")
     reach = 2 ** (bits - 1) - 1
     if amplitude < reach:
         raise ValueError(f"a sine of {amplitude:g} LSB does not reach the outer transitions at "
@@ -153,31 +137,34 @@ def sine_probabilities(bits, amplitude):
 def from_histogram(counts, sine_amplitude=None):
     """DNL and INL from the hits of codes 1 to 2^n - 2, by code density.
 
-    For a ramp the ideal count is the mean of the counts. For a sine centred
-    on mid-scale with a peak of sine_amplitude LSB, each code's ideal count is
-    its share of the arcsine density, scaled to the same total. DNL[i] is the
-    count over its ideal count, less 1, and INL is its running sum. The sine
-    shape reads an ideal quantizer exactly. A width error reads exactly near
-    mid-scale and to first order near the ends, where the density is steep.
+    Each count over its code's ideal share measures the code's width. For a
+    ramp every share is equal, so DNL[i] is the count over the mean count,
+    less 1. For a sine centred on mid-scale with a peak of sine_amplitude
+    LSB, the shares follow the arcsine density, and the widths are taken
+    over their own mean, so that DNL sums to zero as the end-point LSB
+    requires. INL is the running sum of DNL. The sine shape reads an ideal
+    quantizer exactly. A width error reads exactly near mid-scale and to
+    first order near the ends, where the density is steep.
     """
     counts = _counts(counts)
     bits = _bits(len(counts), 2, "counts")
     total = sum(counts)
     if total == 0:
         raise ValueError("every count is zero")
+    _finite([total], "counts")
 
-    # Ideal count of each code
+    # Divide out each code's ideal share
     if sine_amplitude is None:
-        ideal = [total / len(counts)] * len(counts)
+        widths = counts
     else:
         shares = sine_probabilities(bits, sine_amplitude)
-        ideal = [total * share / sum(shares) for share in shares]
+        widths = [count * sum(shares) / (share * len(shares)) for count, share in zip(counts, shares)]
+    lsb = sum(widths) / len(widths)
 
-    # Code density
-    dnl = [0.0] + [count / expected - 1 for count, expected in zip(counts, ideal)] + [0.0]
+    # Measure each code against the mean
+    dnl = [0.0] + [width / lsb - 1 for width in widths] + [0.0]
     inl = _running_sum(dnl)
     missing = tuple(code for code, count in enumerate(counts, start=1) if count == 0)
-    lsb = total / len(counts)
     return Linearity(bits, tuple(dnl), tuple(inl), lsb, worst(dnl[1:-1]), worst(inl),
                      None, None, (), missing)
 
@@ -189,8 +176,10 @@ def read_columns(text, what):
     """
     rows = {}
     for number, code, value in read_pairs(text, "code", what):
-        if code != int(code) or code < 0:
+        if code != int(code):
             raise ValueError(f"line {number}: code {code:g} is not a whole number")
+        if code < 0:
+            raise ValueError(f"line {number}: code {code:g} is negative")
         if int(code) in rows:
             raise ValueError(f"line {number}: code {int(code)} is given twice")
         rows[int(code)] = value

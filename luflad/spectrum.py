@@ -7,44 +7,27 @@ import sys
 
 import numpy
 
-from luflad.columns import read_pairs
+from luflad.inputs import finite_numbers, read_pairs
 
 HARMONICS = range(2, 6)
 
-# Power in the bins between harmonics, relative to the fundamental, above
-# which a record is refused. It refuses a 256-point record of a pure tone
-# 0.0002 cycles off three periods. A tone just within it leaks about
-# -80 dBc into the harmonic bins, well under the specification's -50 dBc.
-REST_LIMIT_DBC = -70.0
-
-
-def _record(samples):
-    if samples is None:
-        raise ValueError("no samples given")
-    if isinstance(samples, (str, bytes)):
-        raise ValueError("samples must be numbers, not text")
-    try:
-        samples = list(samples)
-    except TypeError:
-        raise ValueError("samples must be a sequence of numbers") from None
-    if not samples:
-        raise ValueError("the record is empty")
-    for sample in samples:
-        if isinstance(sample, bool) or not isinstance(sample, numbers.Real) or not math.isfinite(sample):
-            raise ValueError(f"sample {sample!r} is not a finite number")
-    return numpy.asarray(samples, dtype=float)
+# Spill of the fundamental into its two neighbouring bins, relative to its
+# own bin, above which a record is refused. A 256-point record of a pure
+# tone 0.0002 cycles off three periods spills -70.6 dBc at worst, and then
+# leaks -79 dBc at most into the harmonic bins, well under a THD of -50 dBc.
+SPILL_LIMIT_DBC = -70.0
 
 
 def harmonic_powers(samples, cycles):
-    """One-sided power of the fundamental and harmonics 2 to 5, and between harmonics.
+    """One-sided power of the fundamental and harmonics 2 to 5, and the spill.
 
     The record must hold exactly cycles periods, so that harmonic h falls in
-    bin h x cycles. Returns ({h: power}, between), where between is the power
-    of the bins that are not a multiple of cycles. Every harmonic of a
-    coherent record lands on a multiple, so those bins hold only leakage and
-    noise. With one cycle there are no such bins, so at least two are needed.
+    bin h x cycles. Returns ({h: power}, spill), where spill is the power of
+    bins cycles - 1 and cycles + 1. A record off whole periods moves part of
+    the fundamental out of its bin, mostly into those two. With two cycles or
+    more neither is DC or a harmonic, so at least two are needed.
     """
-    record = _record(samples)
+    record = numpy.asarray(finite_numbers(samples, "samples", "sample"))
     if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles < 2:
         raise ValueError(f"cycles {cycles!r} must be a whole number of 2 or more")
     highest = max(HARMONICS) * cycles
@@ -52,33 +35,36 @@ def harmonic_powers(samples, cycles):
         raise ValueError(f"{len(record)} samples of {cycles} cycles put harmonic {max(HARMONICS)} "
                          f"at or past Nyquist")
 
-    # One-sided power of each bin
+    # Take the one-sided power of each bin
     spectrum = numpy.fft.rfft(record) / len(record)
-    power = 2 * numpy.abs(spectrum) ** 2
+    with numpy.errstate(over="ignore", invalid="ignore"):
+        power = 2 * numpy.abs(spectrum) ** 2
+    if not numpy.all(numpy.isfinite(power)):
+        raise ValueError("the samples are too large to reduce in floating point")
     if len(record) % 2 == 0:
         power[-1] /= 2
 
-    # Harmonics and the bins between them
+    # Pick the harmonics and the fundamental's neighbours
     powers = {harmonic: float(power[harmonic * cycles]) for harmonic in [1, *HARMONICS]}
-    bins = numpy.arange(len(power))
-    between = float(power[bins % cycles != 0].sum())
-    return powers, between
+    spill = float(power[cycles - 1] + power[cycles + 1])
+    return powers, spill
 
 
 def thd(samples, cycles):
     """THD from the 2nd to the 5th harmonic over the fundamental, in dBc.
 
-    A record whose bins between harmonics hold more than REST_LIMIT_DBC of
-    the fundamental's power is refused, because its fundamental's bin then
+    A record whose fundamental spills more than SPILL_LIMIT_DBC into its
+    neighbouring bins is refused, because the fundamental's own bin then
     holds less than a whole number of periods would put there.
     """
-    powers, between = harmonic_powers(samples, cycles)
+    powers, spill = harmonic_powers(samples, cycles)
     fundamental = powers[1]
     if fundamental == 0:
         raise ValueError(f"the record has no power at {cycles} cycles")
-    if between > 0 and 10 * math.log10(between / fundamental) > REST_LIMIT_DBC:
-        raise ValueError(f"the record is not coherent: the bins between harmonics hold "
-                         f"{10 * math.log10(between / fundamental):.1f} dBc, above {REST_LIMIT_DBC:g} dBc")
+    if spill > 0 and 10 * math.log10(spill / fundamental) > SPILL_LIMIT_DBC:
+        raise ValueError(f"the record is not coherent: the fundamental spills "
+                         f"{10 * math.log10(spill / fundamental):.1f} dBc into bins {cycles - 1} and "
+                         f"{cycles + 1}, above {SPILL_LIMIT_DBC:g} dBc")
     distortion = sum(powers[harmonic] for harmonic in HARMONICS)
     if distortion == 0:
         raise ValueError("harmonics 2 to 5 are exactly zero, which no simulated waveform gives")
@@ -93,7 +79,7 @@ def read_record(text):
     if len(times) < 2:
         raise ValueError("the file holds fewer than two samples")
 
-    # Check even spacing
+    # Check the spacing
     steps = numpy.diff(times)
     step = (times[-1] - times[0]) / (len(times) - 1)
     if step <= 0 or numpy.max(numpy.abs(steps - step)) > 1e-6 * step:

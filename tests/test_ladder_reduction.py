@@ -47,7 +47,7 @@ def test_levels_sum_the_set_bits():
 
 @pytest.mark.parametrize("currents, message", [
     ([1, 2, 4, 8, 16], "need 6 leg currents"),
-    ([], "need 6 leg currents"),
+    ([], "leg currents are empty"),
     ([1, 2, 4, 8, 16, float("nan")], "not a finite number"),
     ([1, 2, 4, 8, 16, "32"], "not a finite number"),
     ([1, 2, 4, 8, 0, 32], "must be positive"),
@@ -107,7 +107,8 @@ def test_linearity_matches_hand_calculation(error, dnl_32, inl_31):
     assert dnl[32] == pytest.approx(dnl_32, abs=2e-6)
     assert inl[31] == pytest.approx(inl_31, abs=2e-6)
     assert linearity.worst(dnl) == pytest.approx(dnl_32, abs=2e-6)
-    # Take the magnitude only, because INL[32] is exactly -INL[31]
+    # Accept either sign, because INL[32] is exactly -INL[31] and rounding picks one
+    assert linearity.worst(inl) in (inl[31], inl[32])
     assert abs(linearity.worst(inl)) == pytest.approx(-inl_31, abs=2e-6)
     assert inl[0] == 0 and inl[63] == pytest.approx(0, abs=1e-12)
 

@@ -105,6 +105,15 @@ def test_falling_transfer_has_the_same_dnl():
     assert falling.lsb == pytest.approx(-rising.lsb)
     assert falling.dnl == pytest.approx(rising.dnl, abs=1e-12)
     assert falling.inl == pytest.approx(rising.inl, abs=1e-12)
+    assert falling.non_monotonic == ()
+
+
+def test_falling_transfer_names_a_rising_step():
+    levels = [-float(code) for code in range(64)]
+    levels[40:] = [level + 1.5 for level in levels[40:]]
+    result = linearity.from_levels(levels)
+    print(f"falling transfer with a rising step into code 40: non-monotonic codes {result.non_monotonic}")
+    assert result.non_monotonic == (40,)
 
 
 def test_no_ideal_gives_no_offset_or_gain():
@@ -176,6 +185,7 @@ def test_sine_recovers_widths_near_mid_scale():
     assert result.dnl[31] == pytest.approx(-0.1, abs=RECOVERY)
     assert result.dnl[33] == pytest.approx(-0.15, abs=RECOVERY)
     assert result.dnl[34] == pytest.approx(0.15, abs=RECOVERY)
+    assert result.inl[62] == pytest.approx(0, abs=1e-12)
 
 
 # The sine shape is first order: near the ends the density is steep, so a
@@ -196,6 +206,8 @@ def test_sine_reads_outer_widths_to_first_order():
     assert result.dnl[1] == pytest.approx(wider, abs=RECOVERY)
     assert result.dnl[2] == pytest.approx(narrower, abs=RECOVERY)
     assert abs(result.dnl[1] - 0.1) > 0.005
+    assert sum(result.dnl) == pytest.approx(0, abs=1e-12)
+    assert result.inl[62] == pytest.approx(0, abs=1e-12) and result.inl[63] == 0
 
 
 # Hand calculation: a 2-bit sine of peak 1 LSB puts asin(0)/pi - asin(-1)/pi
@@ -233,15 +245,49 @@ def test_worst_dnl_and_inl_in_both_orders(first, second, expected):
     assert result.worst_inl == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("counts, expected", [
-    ([16, 10, 20, 18, 16, 16], -0.375),
-    ([16, 20, 10, 18, 16, 16], -0.375),
-    ([16, 22, 12, 14, 16, 16], 0.375),
-    ([16, 12, 22, 14, 16, 16], 0.375),
-])
-def test_worst_of_a_histogram_in_both_orders(counts, expected):
+# Steps of 1.3 at the end code and 0.9 at three others keep LSB_avg at 1, so
+# DNL is +0.3 at the end code and -0.1 at the others.
+@pytest.mark.parametrize("code", [1, 63])
+def test_worst_dnl_at_an_end_step_of_levels(code):
+    steps = [1.0] * 64
+    steps[code] = 1.3
+    for other in (20, 30, 40):
+        steps[other] = 0.9
+    levels = [sum(steps[1:level + 1]) for level in range(64)]
+    result = linearity.from_levels(levels)
+    print(f"long step into code {code}: worst DNL {result.worst_dnl:+.4f} LSB")
+    assert result.worst_dnl == pytest.approx(0.3)
+    assert result.worst_dnl == result.dnl[code]
+
+
+@pytest.mark.parametrize("code", [1, 62])
+def test_worst_dnl_at_an_end_code_of_a_histogram(code):
+    counts = [16] * 62
+    counts[code - 1] = 10
     result = linearity.from_histogram(counts)
-    assert result.worst_dnl == pytest.approx(expected)
+    print(f"short code {code}: worst DNL {result.worst_dnl:+.4f} LSB")
+    assert result.worst_dnl == result.dnl[code]
+    assert result.worst_dnl < -0.3
+
+
+# Hand calculation: every case sums to 96 hits, so the ideal count is 16.
+# Hits 16, 10, 20, 18, 16, 16 give DNL 0, -0.375, +0.25, +0.125, 0, 0, and
+# hits 20, 16, 4, 16, 24, 16 give INL +0.25, +0.25, -0.5, -0.5, 0, 0. The
+# other cases swap the larger and smaller values or their signs.
+@pytest.mark.parametrize("counts, figure, expected", [
+    ([16, 10, 20, 18, 16, 16], "worst_dnl", -0.375),
+    ([16, 20, 10, 18, 16, 16], "worst_dnl", -0.375),
+    ([16, 22, 12, 14, 16, 16], "worst_dnl", 0.375),
+    ([16, 12, 22, 14, 16, 16], "worst_dnl", 0.375),
+    ([20, 16, 4, 16, 24, 16], "worst_inl", -0.5),
+    ([8, 16, 28, 16, 12, 16], "worst_inl", -0.5),
+    ([12, 16, 28, 16, 8, 16], "worst_inl", 0.5),
+    ([24, 16, 4, 16, 20, 16], "worst_inl", 0.5),
+])
+def test_worst_of_a_histogram_in_both_orders(counts, figure, expected):
+    result = linearity.from_histogram(counts)
+    print(f"hits {counts}: DNL {result.dnl[1:7]}, INL {result.inl[1:7]}")
+    assert getattr(result, figure) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("values, expected", [
@@ -258,7 +304,7 @@ def test_worst_keeps_the_sign_of_the_largest_magnitude(values, expected):
 
 
 @pytest.mark.parametrize("values, message", [
-    ([], "no values"),
+    ([], "values are empty"),
     ([0.1, float("nan")], "not a finite number"),
     ([0.1, "0.2"], "not a finite number"),
     ([True], "not a finite number"),
@@ -301,6 +347,11 @@ def test_empty_code_is_reported_missing(count, missing):
     (list(range(63)), "63 levels is not 2\\^n"),
     (list(range(65)), "65 levels is not 2\\^n"),
     ([1.0, 2.0, 0.0, 1.0], "end levels are equal"),
+    ({0: 0.5, 1: 1.5, 2: 2.75, 3: 3.5}, "must be a sequence"),
+    ({0.5, 1.5, 2.75, 3.5}, "must be a sequence"),
+    (numpy.zeros((2, 2)), "one-dimensional"),
+    ([0.0, 10 ** 400, 0.0, 1.0], "not a finite number"),
+    ([-1.7e308, 0.0, 1e308, 1.7e308], "too large to reduce"),
 ])
 def test_bad_levels_are_refused(levels, message):
     with pytest.raises(ValueError, match=message):
@@ -329,6 +380,8 @@ def test_bad_ideal_is_refused(ideal, message):
     ([16, 16, 16, 16, 16], "5 counts is not 2\\^n - 2"),
     ([16] * 7, "7 counts is not 2\\^n - 2"),
     ([16] * 64, "64 counts is not 2\\^n - 2"),
+    ([1e308] * 6, "too large to reduce"),
+    (numpy.array([True] * 6), "not a finite number"),
 ])
 def test_bad_counts_are_refused(counts, message):
     with pytest.raises(ValueError, match=message):
@@ -350,6 +403,14 @@ def test_command_line_prints_figures(capsys):
                                            "non_monotonic_steps", "missing_codes"])
     assert figures == {"dnl_lsb": 0.25, "inl_lsb": 0.25, "lsb": 1.0, "offset_lsb": 0.5,
                        "gain_error_lsb": 0.0, "non_monotonic_steps": 0, "missing_codes": 0}
+
+
+def test_command_line_sorts_rows_by_code(tmp_path, capsys):
+    source = tmp_path / "levels.txt"
+    source.write_text("2 2.75\n0 0.5\n3 3.5\n1 1.5\n")
+    assert linearity.main(["levels", str(source)]) == 0
+    figures = ladder.read_figures(capsys.readouterr().out, ["dnl_lsb", "inl_lsb"])
+    assert figures == {"dnl_lsb": 0.25, "inl_lsb": 0.25}
 
 
 def test_command_line_reads_a_histogram():
@@ -378,6 +439,7 @@ def test_command_line_names_a_non_monotonic_step(tmp_path, capsys):
     ("levels", "0 0.0\n1.5 1.0\n2 2.0\n3 3.0\n", "code 1.5 is not a whole number"),
     ("levels", "0 0.0\n1 1.0\n3 3.0\n4 4.0\n", "must run from 0 without a gap"),
     ("levels", "# nothing\n", "holds no levels"),
+    ("levels", "-1 0.0\n0 1.0\n1 2.0\n2 3.0\n", "line 1: code -1 is negative"),
     ("levels", "0 0.0\n1 nan\n2 2.0\n3 3.0\n", "line 2: .* is not two finite numbers"),
     ("levels", "0 0.0\n1 1.0\n2 2.0\ninf 3.0\n", "line 4: .* is not two finite numbers"),
     ("histogram", "0 16\n1 16\n", "must run from 1 without a gap"),

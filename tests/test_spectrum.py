@@ -72,29 +72,40 @@ def test_record_length_sets_no_scale():
 
 
 # Coherence limit
-@pytest.mark.parametrize("extra_cycles, refused", [(0.00015, False), (0.0002, True), (0.01, True)])
+def reduce_or_refuse(samples, refused, name, tolerance):
+    """Check that a tone with a 1% third harmonic is refused, or reads -40 dBc."""
+    powers, spill = spectrum.harmonic_powers(samples, CYCLES)
+    print(f"{name}: spill {10 * math.log10(spill / powers[1]):.3f} dBc")
+    if refused:
+        with pytest.raises(ValueError, match="not coherent"):
+            spectrum.thd(samples, CYCLES)
+    else:
+        assert spectrum.thd(samples, CYCLES) == pytest.approx(-40.0, abs=tolerance)
+
+
+@pytest.mark.parametrize("extra_cycles, refused", [(0.00015, False), (0.0003, True), (0.01, True)])
 def test_record_off_whole_periods_is_refused(extra_cycles, refused):
     phase = 2 * numpy.pi * (CYCLES + extra_cycles) * numpy.arange(POINTS) / POINTS
     samples = 0.4 * numpy.sin(phase + 0.3) + 0.004 * numpy.sin(3 * phase)
-    if refused:
-        with pytest.raises(ValueError, match="not coherent"):
-            spectrum.thd(samples, CYCLES)
-    else:
-        print(f"{extra_cycles} cycles off: {spectrum.thd(samples, CYCLES):.3f} dBc")
-        assert spectrum.thd(samples, CYCLES) == pytest.approx(-40.0, abs=0.1)
+    reduce_or_refuse(samples, refused, f"{extra_cycles} cycles off", 0.1)
 
 
-@pytest.mark.parametrize("spur_dbc, refused", [(-70.1, False), (-69.9, True)])
-def test_power_between_harmonics_just_past_the_limit(spur_dbc, refused):
-    # Put a spur in bin 7, which is no multiple of three
-    samples = tone({3: 0.01}) + 0.4 * 10 ** (spur_dbc / 20) * numpy.cos(2 * numpy.pi * 7 * numpy.arange(POINTS) / POINTS)
-    powers, between = spectrum.harmonic_powers(samples, CYCLES)
-    print(f"spur at {spur_dbc} dBc: {10 * math.log10(between / powers[1]):.3f} dBc between harmonics")
-    if refused:
-        with pytest.raises(ValueError, match="not coherent"):
-            spectrum.thd(samples, CYCLES)
-    else:
-        assert spectrum.thd(samples, CYCLES) == pytest.approx(-40.0, abs=0.01)
+@pytest.mark.parametrize("spill_dbc, refused", [(-70.1, False), (-69.9, True)])
+def test_spill_just_past_the_limit(spill_dbc, refused):
+    # Put a tone in bin 4, next to the fundamental's bin 3
+    neighbour = 0.4 * 10 ** (spill_dbc / 20) * numpy.cos(2 * numpy.pi * 4 * numpy.arange(POINTS) / POINTS)
+    samples = tone({3: 0.01}) + neighbour
+    reduce_or_refuse(samples, refused, f"tone in bin 4 at {spill_dbc} dBc", 0.01)
+
+
+def test_coherent_spur_and_noise_are_not_read_as_leakage():
+    # Add a spur in bin 7 and white noise of 0.4 mV rms
+    generator = numpy.random.default_rng(5)
+    spur = 0.004 * numpy.cos(2 * numpy.pi * 7 * numpy.arange(POINTS) / POINTS)
+    samples = tone({3: 0.01}) + spur + generator.normal(0, 0.0004, POINTS)
+    figure = spectrum.thd(samples, CYCLES)
+    print(f"1% third with a -40 dBc spur and 0.4 mV of noise: {figure:.3f} dBc")
+    assert figure == pytest.approx(-40.0, abs=0.1)
 
 
 # Bad inputs
@@ -112,6 +123,11 @@ def test_power_between_harmonics_just_past_the_limit(spur_dbc, refused):
     (tone({}), True, "whole number"),
     (tone({}, points=30), CYCLES, "at or past Nyquist"),
     ([0.5] * POINTS, CYCLES, "no power at 3 cycles"),
+    (dict(enumerate(tone({}))), CYCLES, "must be a sequence"),
+    (set(tone({})), CYCLES, "must be a sequence"),
+    (numpy.stack([tone({}), tone({})]), CYCLES, "one-dimensional"),
+    ([10 ** 400] + [0.0] * 255, CYCLES, "not a finite number"),
+    (tone({3: 0.01}) * 1e300, CYCLES, "too large to reduce"),
 ])
 def test_bad_record_is_refused(samples, cycles, message):
     with pytest.raises(ValueError, match=message):
@@ -120,6 +136,11 @@ def test_bad_record_is_refused(samples, cycles, message):
 
 def test_shortest_record_is_accepted():
     assert spectrum.thd(tone({3: 0.01}, points=31), CYCLES) == pytest.approx(-40.0, abs=0.01)
+
+
+def test_two_cycles_are_accepted():
+    assert spectrum.thd(tone({3: 0.01}, cycles=2), 2) == pytest.approx(-40.0, abs=0.01)
+    assert spectrum.thd(tone({3: 0.01}), numpy.int64(CYCLES)) == pytest.approx(-40.0, abs=0.01)
 
 
 # Command line

@@ -48,24 +48,27 @@ The ladder's ports are labelled on met1, and its signal pins sit within 2.5 um o
 
 ## Linearity and THD
 
-The benches reduce their levels and waveforms with two modules of the package, which their post scripts call from the command line. Each prints its figures as `name = value` lines on standard output, writes its complaints to standard error, and exits with 1 on an input that it refuses.
+Your benches reduce their levels and waveforms with two modules of the package, which a post script calls from the command line. Each prints its figures as `name = value` lines on standard output and its complaints on standard error. It exits with 1 on an input that it refuses, and argparse exits with 2 on a wrong command line.
 
-`luflad.linearity` follows "ADC - Static Parameters" (sections "Differential Non-Linearity Error (DNL)", "Integral Non-Linearity Error (INL)" and "How to Test Static Parameters"). From one level for each code (`from_levels`), LSB_avg is the end-point step, DNL[n] is the step into code n in LSB_avg less 1, and INL is the running sum of DNL with INL[0] = INL[full scale] = 0. A falling transfer gives a negative LSB_avg and the same DNL. Offset and gain error need the ideal transfer `ideal_zero + code x ideal_step`, and are given in ideal steps. From the hits of codes 1 to 2^n - 2 (`from_histogram`), DNL[i] is the count over the ideal count less 1. The ideal count is the mean for a ramp. For a sine centred on mid-scale, give its peak in LSB and the ideal count follows the arcsine density of the histogram-testing section of "Chapter 6: A/D and D/A Converters". The sine shape is exact near mid-scale and first order near the ends, where the density is steep. Moving the transition between codes 1 and 2 of a 6-bit quantizer by 0.1 LSB, under a sine of 33 LSB peak, reads DNL of +0.090 and -0.106 LSB (`tests/test_linearity.py::test_sine_reads_outer_widths_to_first_order`).
+`luflad.linearity` follows "ADC - Static Parameters" (sections "Differential Non-Linearity Error (DNL)", "Integral Non-Linearity Error (INL)" and "How to Test Static Parameters").
+
+- From one level for each code (`from_levels`), LSB_avg is the end-point step, DNL[n] is the step into code n in LSB_avg less 1, and INL is the running sum of DNL with INL[0] = INL[full scale] = 0. A falling transfer gives a negative LSB_avg and the same DNL. For offset and gain error, give the ideal transfer `ideal_zero + code x ideal_step`. Both come out in ideal steps.
+- From the hits of codes 1 to 2^n - 2 (`from_histogram`), each count over its code's ideal share measures the code's width, and DNL is that width over the mean width, less 1. For a ramp the shares are equal, so DNL[i] is the count over the mean count, less 1. For a sine centred on mid-scale, give its peak in LSB, and the shares follow the arcsine density of the histogram-testing section of "Chapter 6: A/D and D/A Converters". The sine shape is exact near mid-scale and first order near the ends, where the density is steep. If you move the transition between codes 1 and 2 of a 6-bit quantizer by 0.1 LSB under a sine of 33 LSB peak, DNL reads +0.091 and -0.106 LSB (`tests/test_linearity.py::test_sine_reads_outer_widths_to_first_order`).
 
     python -m luflad.linearity levels FILE [--ideal-zero V --ideal-step V]
     python -m luflad.linearity histogram FILE [--sine-amplitude LSB]
 
-FILE holds two columns, the code and its level or hits, with `#` comments. Levels run from code 0 and hits from code 1, without a gap.
+FILE holds two columns, the code and its level or hits, with `#` comments. Levels run from code 0 and hits from code 1, without a gap, in any row order.
 
 | Figure | Meaning |
 |---|---|
 | `dnl_lsb`, `inl_lsb` | Worst DNL and INL, each the signed value of largest magnitude (the first of equal ones) |
-| `lsb` | LSB_avg in the levels' unit, or the hits per LSB of a histogram |
-| `offset_lsb`, `gain_error_lsb` | Error of code 0's level and of the end-point span, printed only when the ideal is given |
+| `lsb` | LSB_avg in the levels' unit, or the mean count of a histogram's inner codes once the sine's density is divided out |
+| `offset_lsb`, `gain_error_lsb` | Error of code 0's level and of the end-point span, printed only when you give the ideal |
 | `non_monotonic_steps` | Steps that run against the end-point line (DNL below -1). Each one's code goes to standard error |
 | `missing_codes` | Codes with no hits. Each one goes to standard error |
 
-`luflad.spectrum` gives THD over harmonics 2 to 5, as in the THD section of "Chapter 6: A/D and D/A Converters", from a record that holds a whole number of periods (at least two). It refuses a record whose bins between harmonics hold more than -70 dBc of the fundamental's power, which is what a record off whole periods shows, and it refuses a fifth harmonic at or past Nyquist.
+`luflad.spectrum` gives THD over harmonics 2 to 5, as in the THD section of "Chapter 6: A/D and D/A Converters". The record must hold a whole number of periods, at least two, and be long enough that the fifth harmonic lies below Nyquist. A record off whole periods moves part of the fundamental out of its bin, mostly into the two bins beside it. The record is refused when those two bins hold more than -70 dBc of the fundamental's power. A spur or noise elsewhere in the spectrum is not read as that spill.
 
     python -m luflad.spectrum FILE --cycles 3 [--name thd_dbc]
 

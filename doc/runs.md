@@ -26,8 +26,7 @@ The `.venv` figure is one run, not a median, because it depends on the package r
 | `r2r_ladder` | Largest wiring resistance of a 2R leg (TERM), with three unit heads | 35.54 ohm extracted, 32.97 ohm from the hand calculation | within 30% | `tests/test_r2r_ladder_extracted.py::test_largest_leg_wiring_matches_hand_calculation` |
 | `r2r_ladder` | Spread of the seven legs' wiring | 1.12 ohm, 0.0056% of 2R | | the same test |
 | `r2r_ladder` | Leg currents from ngspice against a nodal solve of the same extraction | equal within 1e-4 | within 1e-4 | `tests/test_r2r_ladder_extracted.py::test_currents_agree_with_nodal_analysis` |
-| `r2r_ladder` | Leg currents against the schematic without wiring | -0.22% (LSB leg) to -0.29% (MSB leg), a listed miss | within 0.2% | `tests/test_linearity.py::test_worked_example_inl_3_as_printed` | INL[3] = 0.0625 LSB, as "ADC - Static Parameters" prints it for the hits 14, 18, 15, 17, 17, 15 | -0.0625 LSB | The document defines INL as the running sum of DNL, and its own DNL values -0.125, +0.125 and -0.0625 LSB sum to -0.0625 LSB at code 3. The library follows the definition, and DNL[1] = -0.125 LSB and INL[2] = 0 match the document. The hand calculation is in the case and in the row `luflad:linearity:histogram_example` of `signoff/pending`. |
-| `tests/test_r2r_ladder_extracted.py::test_currents_within_schematic_bound` |
+| `r2r_ladder` | Leg currents against the schematic without wiring | -0.22% (LSB leg) to -0.29% (MSB leg), a listed miss | within 0.2% | `tests/test_r2r_ladder_extracted.py::test_currents_within_schematic_bound` |
 
 The ladder is one row of 38 units and two dummies, 40 columns at a 1.25 um pitch, so it is about 25% smaller than the plan's estimate and close to square. The wiring figures include Magic's model of each unit's contact heads (mcons, li and the licon slot), which is the same on every unit. The hand calculation takes each head as the six mcons feeding the li strip (9.95 ohm), the metal as length over width times 0.125 ohm per square, and each via1 as 4.5 ohm.
 
@@ -36,8 +35,9 @@ The ladder is one row of 38 units and two dummies, 40 columns at a 1.25 um pitch
 | Check | Figure | Bound | Run |
 |---|---|---|---|
 | Ramp of 1.32 million samples through a 6-bit quantizer whose transitions are moved by up to 0.2 LSB (seed 11) | largest DNL error 4.4e-5 LSB, largest INL error 2.9e-5 LSB | 0.001 LSB | `tests/test_linearity.py::test_ramp_through_known_quantizer` |
-| Coherent sine of 33 LSB peak, 2^20 samples, through an ideal 6-bit quantizer | worst DNL 6.4e-5 LSB | 0.001 LSB | `tests/test_linearity.py::test_sine_through_ideal_quantizer_reads_flat` |
-| The same sine with transitions near mid-scale moved by 0.1 and 0.15 LSB | within 1.5e-4 LSB of the width errors | 0.001 LSB | `tests/test_linearity.py::test_sine_recovers_widths_near_mid_scale` |
+| Coherent sine of 33 LSB peak, 2^20 samples, through an ideal 6-bit quantizer | worst DNL 6.35e-5 LSB | 0.001 LSB | `tests/test_linearity.py::test_sine_through_ideal_quantizer_reads_flat` |
+| The same sine with transitions near mid-scale moved by 0.1 and 0.15 LSB | within 1.3e-4 LSB of the width errors | 0.001 LSB | `tests/test_linearity.py::test_sine_recovers_widths_near_mid_scale` |
+| 256-point tone with a 1% 3rd harmonic, 0.00015 and 0.0003 cycles off three periods | spill into bins 2 and 4 of -73.6 dBc (reduced, THD within 0.1 dB) and -67.5 dBc (refused) | refused above -70 dBc | `tests/test_spectrum.py::test_record_off_whole_periods_is_refused` |
 | ngspice tone with a 0.5% 2nd, a 1% 3rd and a 2.5% 6th harmonic, 256 points over three periods | -39.031 dBc from `luflad.spectrum` and from ngspice's `fourier`, hand value -39.031 dBc | within 0.5 dB of `fourier`, 0.1 dB of the hand value | `tests/test_spectrum.py::test_thd_agrees_with_ngspice_fourier` |
 
 The same ngspice record, reduced with the harmonics doubled or halved, with a power ratio taken as 20 log, with the orders shifted to 3 to 6, 2 to 6 or 1 to 4, with bins 2 to 5 read in place of the harmonic bins, or with the ratio inverted, lands at least 6 dB from `fourier`'s figure (`tests/test_spectrum.py::test_comparison_catches_a_factor_of_two_or_a_swapped_order`).
@@ -48,6 +48,6 @@ These cases fail and stay in the tests as expected failures, so that CI prints t
 
 | Case | Bound | Best figure | Reason |
 |---|---|---|---|
-| `tests/test_linearity.py::test_worked_example_inl_3_as_printed` | INL[3] = 0.0625 LSB, as "ADC - Static Parameters" prints it for the hits 14, 18, 15, 17, 17, 15 | -0.0625 LSB | The document defines INL as the running sum of DNL, and its own DNL values -0.125, +0.125 and -0.0625 LSB sum to -0.0625 LSB at code 3. The library follows the definition, and DNL[1] = -0.125 LSB and INL[2] = 0 match the document. The hand calculation is in the case and in the row `luflad:linearity:histogram_example` of `signoff/pending`. |
+| `tests/test_linearity.py::test_worked_example_inl_3_as_printed` | INL[3] = 0.0625 LSB, as "ADC - Static Parameters" prints it for the hits 14, 18, 15, 17, 17, 15 | -0.0625 LSB | The document defines INL as the running sum of DNL, and its own DNL values -0.125, +0.125 and -0.0625 LSB sum to -0.0625 LSB at code 3. The library follows the definition, and DNL[1] = -0.125 LSB and INL[2] = 0 match the document. The hand calculation is in the test and in the row `luflad:linearity:histogram_example` of `signoff/pending`. |
 | `tests/test_r2r_ladder_extracted.py::test_currents_within_schematic_bound` | every leg current within 0.2% of the schematic's | -0.29% on the MSB leg | The bound dates from the capacitance-only extraction, which had no wire resistance. With the resistance that the ladder's sign-off now extracts, Magic's contact heads alone, which are the same on every unit, put each leg 0.13 to 0.18% under the schematic, and the route adds 0.01 to 0.14%. The test prints that split. The shift is nearly common to all legs, so DNL and INL stay within 0.01 LSB. |
 
