@@ -143,8 +143,9 @@ def from_histogram(counts, sine_amplitude=None):
     LSB, the shares follow the arcsine density, and the widths are taken
     over their own mean, so that DNL sums to zero as the end-point LSB
     requires. INL is the running sum of DNL. The sine shape reads an ideal
-    quantizer exactly. A width error reads exactly near mid-scale and to
-    first order near the ends, where the density is steep.
+    quantizer as flat, a width error near mid-scale closely, and a width
+    error near the ends only to first order, because the density is steep
+    there.
     """
     counts = _counts(counts)
     bits = _bits(len(counts), 2, "counts")
@@ -158,7 +159,8 @@ def from_histogram(counts, sine_amplitude=None):
         widths = counts
     else:
         shares = sine_probabilities(bits, sine_amplitude)
-        widths = [count * sum(shares) / (share * len(shares)) for count, share in zip(counts, shares)]
+        mean_share = sum(shares) / len(shares)
+        widths = [count * mean_share / share for count, share in zip(counts, shares)]
     lsb = sum(widths) / len(widths)
 
     # Measure each code against the mean

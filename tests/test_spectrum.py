@@ -90,12 +90,13 @@ def test_record_off_whole_periods_is_refused(extra_cycles, refused):
     reduce_or_refuse(samples, refused, f"{extra_cycles} cycles off", 0.1)
 
 
+@pytest.mark.parametrize("neighbour", [2, 4])
 @pytest.mark.parametrize("spill_dbc, refused", [(-70.1, False), (-69.9, True)])
-def test_spill_just_past_the_limit(spill_dbc, refused):
-    # Put a tone in bin 4, next to the fundamental's bin 3
-    neighbour = 0.4 * 10 ** (spill_dbc / 20) * numpy.cos(2 * numpy.pi * 4 * numpy.arange(POINTS) / POINTS)
-    samples = tone({3: 0.01}) + neighbour
-    reduce_or_refuse(samples, refused, f"tone in bin 4 at {spill_dbc} dBc", 0.01)
+def test_spill_just_past_the_limit(neighbour, spill_dbc, refused):
+    # Put a tone in a bin beside the fundamental's bin 3
+    phase = 2 * numpy.pi * neighbour * numpy.arange(POINTS) / POINTS
+    samples = tone({3: 0.01}) + 0.4 * 10 ** (spill_dbc / 20) * numpy.cos(phase)
+    reduce_or_refuse(samples, refused, f"tone in bin {neighbour} at {spill_dbc} dBc", 0.01)
 
 
 def test_coherent_spur_and_noise_are_not_read_as_leakage():

@@ -53,7 +53,7 @@ Your benches reduce their levels and waveforms with two modules of the package, 
 `luflad.linearity` follows "ADC - Static Parameters" (sections "Differential Non-Linearity Error (DNL)", "Integral Non-Linearity Error (INL)" and "How to Test Static Parameters").
 
 - From one level for each code (`from_levels`), LSB_avg is the end-point step, DNL[n] is the step into code n in LSB_avg less 1, and INL is the running sum of DNL with INL[0] = INL[full scale] = 0. A falling transfer gives a negative LSB_avg and the same DNL. For offset and gain error, give the ideal transfer `ideal_zero + code x ideal_step`. Both come out in ideal steps.
-- From the hits of codes 1 to 2^n - 2 (`from_histogram`), each count over its code's ideal share measures the code's width, and DNL is that width over the mean width, less 1. For a ramp the shares are equal, so DNL[i] is the count over the mean count, less 1. For a sine centred on mid-scale, give its peak in LSB, and the shares follow the arcsine density of the histogram-testing section of "Chapter 6: A/D and D/A Converters". The sine shape is exact near mid-scale and first order near the ends, where the density is steep. If you move the transition between codes 1 and 2 of a 6-bit quantizer by 0.1 LSB under a sine of 33 LSB peak, DNL reads +0.091 and -0.106 LSB (`tests/test_linearity.py::test_sine_reads_outer_widths_to_first_order`).
+- From the hits of codes 1 to 2^n - 2 (`from_histogram`), each count over its code's ideal share measures the code's width, and DNL is that width over the mean width, less 1. For a ramp the shares are equal, so DNL[i] is the count over the mean count, less 1. For a sine centred on mid-scale, give its peak in LSB, and the shares follow the arcsine density of the histogram-testing section of "Chapter 6: A/D and D/A Converters". The sine shape reads width errors near mid-scale closely, and near the ends, where the density is steep, only to first order. If you move the transition between codes 1 and 2 of a 6-bit quantizer by 0.1 LSB under a sine of 33 LSB peak, DNL reads +0.091 and -0.106 LSB (`tests/test_linearity.py::test_sine_reads_outer_widths_to_first_order`).
 
     python -m luflad.linearity levels FILE [--ideal-zero V --ideal-step V]
     python -m luflad.linearity histogram FILE [--sine-amplitude LSB]
