@@ -8,12 +8,12 @@ These are the CPU costs that the CI budget is planned from, and the figures of t
 |---|---|---|---|
 | Sign-off of the ladder at R = 10 kOhm: lock, DRC (KLayout and Magic), LVS, extraction with wire resistance ("rc"), rebuilt views, the spacing fault | `make layout netlists`, then `/usr/bin/time signoff run signoff/vga6.toml` | 10.1 s | 14.8 |
 | The extracted-ladder test: `signoff extract` of the ladder with "rc", one ngspice run at tt, 27 C, and the nodal solves | `/usr/bin/time .venv/bin/python -m pytest -q tests/test_r2r_ladder_extracted.py` | 7.7 s | 9.9 |
-| The linearity and THD tests, with one ngspice run of a tone with known harmonics (no kit models) | `OPENBLAS_NUM_THREADS=1 /usr/bin/time .venv/bin/python -m pytest -q tests/test_linearity.py tests/test_spectrum.py` | 1.0 s | 1.0 |
-| Every test, with numpy's BLAS on one thread as `make test` runs it | `OPENBLAS_NUM_THREADS=1 /usr/bin/time .venv/bin/python -m pytest -q` | 6.7 s | 6.6 |
+| The linearity and THD tests, with one ngspice run of a tone with known harmonics (no kit models) | `OPENBLAS_NUM_THREADS=1 /usr/bin/time .venv/bin/python -m pytest -q tests/test_linearity.py tests/test_spectrum.py` | 1.2 s | 1.2 |
+| Every test, with numpy's BLAS on one thread as `make test` runs it | `OPENBLAS_NUM_THREADS=1 /usr/bin/time .venv/bin/python -m pytest -q` | 7.6 s | 7.5 |
 | Making `.venv` from the pins, with pip's cache off | `/usr/bin/time make venv`, with `.venv` renamed so that it is made anew | 14.8 s | 14.3 |
 | One ngspice process that only loads the kit's models (`.lib` of `libs.tech/combined/sky130.lib.spice`, section tt, one resistor, no analysis) | `/usr/bin/time ngspice -b benches/model_load.sp`, run in a folder that holds its `models.spice` and a `.spiceinit` with `set num_threads=1` | 3.5 s | 3.5 |
 
-The sign-off run simulates nothing yet, because no bench exists, so its cost is the layout checks and the one fault. The model load is below the 5 to 6 s that the CI plan assumes for every ngspice process (an earlier record on the same kind of machine measured 5.2 s), so the plan's figure stays the budget. Together the sign-off and the tests take about 21 core-seconds against the plan's 100 core-minutes. Without the one-thread setting, numpy's idle BLAS threads tripled the core-seconds of the linearity and THD tests (3.5 against 1.0).
+The sign-off run simulates nothing yet, because no bench exists, so its cost is the layout checks and the one fault. The model load is below the 5 to 6 s that the CI plan assumes for every ngspice process (an earlier record on the same kind of machine measured 5.2 s), so the plan's figure stays the budget. Together the sign-off and the tests take about 22 core-seconds against the plan's 100 core-minutes. Without the one-thread setting, numpy's idle BLAS threads tripled the core-seconds of the linearity and THD tests (3.6 against 1.2).
 
 The `.venv` figure is one run, not a median, because it depends on the package registry's speed. The model load exits 1 on purpose, as its deck runs no analysis.
 
