@@ -5,7 +5,7 @@ VENV := .venv
 PINNED := $(VENV)/pinned.stamp
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
-CELLS := r2r_ladder
+CELLS := r2r_ladder switch_bank mosfet_examples
 
 export PYTHONPATH := $(CURDIR)
 
@@ -47,11 +47,11 @@ layout: venv
 
 # Netlists are built apart; signoff's rebuilt check holds cells/ equal to them.
 netlists: venv
-	$(PYTHON) cells/r2r_ladder.py --out build/netlists/r2r_ladder.spice
+	for cell in $(CELLS); do $(PYTHON) cells/$$cell.py --out build/netlists/$$cell.spice || exit 1; done
 
 # Rewrite the committed schematics after a change to their scripts.
 schematics: venv
-	$(PYTHON) cells/r2r_ladder.py
+	for cell in $(CELLS); do $(PYTHON) cells/$$cell.py || exit 1; done
 
 extract: venv layout netlists
 	$(SIGNOFF) extract signoff/vga6.toml $(CELLS)

@@ -3,10 +3,12 @@
 import argparse
 from pathlib import Path
 
-from luflad.layout import geometry, r2r_ladder
+from luflad.layout import geometry, mosfet_examples, r2r_ladder, switch_bank
 
 CELLS = {
     r2r_ladder.NAME: r2r_ladder.build,
+    switch_bank.NAME: switch_bank.build,
+    mosfet_examples.NAME: mosfet_examples.build,
 }
 
 
