@@ -143,3 +143,17 @@ def test_extracted_examples_match_the_table(extracted_examples):
         assert width == pytest.approx(size.total_width)
         assert len(lengths) == 1 and lengths.pop() == pytest.approx(size.length)
     assert not found, f"devices not in the table: {dict(found)}"
+
+
+def test_extracted_diffusion_matches_the_shares(extracted_examples):
+    # Sum the extracted drain and source areas of each example
+    found = defaultdict(float)
+    for device in extracted_examples.devices:
+        found[device.nodes[1].split("__")[0]] += float(device.parameters["ad"]) + float(device.parameters["as"])
+
+    # Compare with the generator's shares, times the fingers
+    for name, size in mosfet_examples.EXAMPLES:
+        shares = mosfet.diffusion_shares(size)
+        drawn = size.fingers * (shares["ad"] + shares["as"])
+        print(f"{name}: extracted {found[f'G_{name}']:.4f} um2 of drain and source, shares give {drawn:.4f} um2")
+        assert found[f"G_{name}"] == pytest.approx(drawn, rel=0.01)

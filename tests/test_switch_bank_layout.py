@@ -1,13 +1,18 @@
 # Switch bank layout
 
+import dataclasses
+
 import klayout.db as kdb
 import pytest
 
 from luflad.layout import geometry, rules, switch_bank
-from luflad.switch_sizes import BITS, PORTS
+from luflad.switch_sizes import BITS, PORTS, SIZES
 
 PLAN_SIZE = (60.0, 25.0)
-PIN_METAL = {"S": "met5", "G": "met5", "TERM": "met3", **{f"LEG{bit}": "met3" for bit in range(BITS)}}
+PIN_METAL = {"S": "met5", "G": "met5", "VDD": "met1", "VSS": "met1", "TERM": "met4", "PD": "met3",
+             **{f"LEG{bit}": "met4" for bit in range(BITS)}, **{f"CODE{bit}": "met3" for bit in range(BITS)}}
+EDGE = {"bottom": ["TERM"] + [f"LEG{bit}" for bit in range(BITS)],
+        "top": ["PD"] + [f"CODE{bit}" for bit in range(BITS)]}
 
 
 @pytest.fixture(scope="module")
@@ -21,7 +26,7 @@ def drawn():
 def test_every_port_is_labelled_on_its_metal(drawn):
     layout, cell = drawn
     for port in PORTS:
-        metal = PIN_METAL.get(port, "met1")
+        metal = PIN_METAL[port]
         labels = [shape.text for shape in cell.shapes(layout.layer(*rules.LAYERS[f"{metal}_pin"])).each()
                   if shape.is_text() and shape.text.string == port]
         assert len(labels) == 1, f"{port} has {len(labels)} labels on {metal}"
@@ -72,3 +77,54 @@ def test_cell_size_against_the_plan(drawn):
     plan = PLAN_SIZE[0] * PLAN_SIZE[1]
     print(f"switch_bank {box.width():.2f} x {box.height():.2f} um = {area:.0f} um2, plan {plan:.0f} um2")
     assert area < 2 * plan
+
+
+def pin_box(layout, cell, port):
+    metal = PIN_METAL[port]
+    for shape in cell.shapes(layout.layer(*rules.LAYERS[f"{metal}_pin"])).each():
+        if not shape.is_text() and shape.dbox.contains(pin_point(layout, cell, port)):
+            return shape.dbox
+    raise AssertionError(f"no {port} pin shape")
+
+
+def pin_point(layout, cell, port):
+    for shape in cell.shapes(layout.layer(*rules.LAYERS[f"{PIN_METAL[port]}_pin"])).each():
+        if shape.is_text() and shape.text.string == port:
+            return kdb.DPoint(shape.text.trans.disp.x * rules.DBU, shape.text.trans.disp.y * rules.DBU)
+    raise AssertionError(f"no {port} label")
+
+
+@pytest.mark.parametrize("side", sorted(EDGE))
+def test_leg_and_logic_pins_reach_their_edge(drawn, side):
+    layout, cell = drawn
+    box = cell.dbbox()
+    for port in EDGE[side]:
+        pin = pin_box(layout, cell, port)
+        edge = box.bottom if side == "bottom" else box.top
+        reach = pin.bottom if side == "bottom" else pin.top
+        print(f"{port}: pin {pin} on {PIN_METAL[port]}, {side} edge at {edge:.3f} um")
+        assert reach == pytest.approx(edge, abs=1e-3)
+
+        # Check that no other metal of the pin's layer lies between the pin and the edge
+        metal = kdb.Region(cell.begin_shapes_rec(layout.layer(*rules.LAYERS[PIN_METAL[port]])))
+        corridor = kdb.DBox(pin.left, min(edge, reach), pin.right, max(edge, reach)).enlarged(0, 0.001)
+        strays = metal.interacting(kdb.Region(corridor.to_itype(rules.DBU))) - metal.interacting(
+            kdb.Region(pin.to_itype(rules.DBU)))
+        assert strays.is_empty()
+
+
+def test_cell_starts_at_the_origin(drawn):
+    _, cell = drawn
+    box = cell.dbbox()
+    print(f"switch_bank box {box}")
+    assert (box.left, box.bottom) == pytest.approx((0.0, 0.0))
+
+
+@pytest.mark.parametrize("key, change", [("switch_n", {"width": 6.0}), ("inverter_n", {"fingers": 4}),
+                                         ("switch_p", {"length": 0.18})])
+def test_size_table_the_floorplan_does_not_fit_is_refused(key, change):
+    sizes = dict(SIZES)
+    sizes[key] = dataclasses.replace(SIZES[key], **change)
+    with pytest.raises(ValueError, match=key) as error:
+        switch_bank.build(geometry.new_layout(), sizes)
+    print(f"{key} {change}: {str(error.value)[-60:]}")

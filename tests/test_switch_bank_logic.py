@@ -46,11 +46,11 @@ def deck():
         for code in CODES:
             runs.append(f"alter vpd dc = {1.8 * power_down}")
             runs += [f"alter vcode{bit} dc = {1.8 if code >> bit & 1 else 0}" for bit in range(BITS)]
-            for bit in range(BITS):
-                runs += [f"alter vleg{bit} dc = {VX + STEP}", "op",
+            for bit, source in enumerate([f"vleg{bit}" for bit in range(BITS)] + ["vterm"]):
+                runs += [f"alter {source} dc = {VX + STEP}", "op",
                          "let to_s = i(vs)", "let to_g = i(vg)",
                          f'echo "steer pd={power_down} code={code} bit={bit} s=$&to_s g=$&to_g"',
-                         f"alter vleg{bit} dc = {VX}"]
+                         f"alter {source} dc = {VX}"]
     return DECK.format(kit=kit, vx=VX, legs=legs, codes=codes, runs="\n".join(runs))
 
 
@@ -64,7 +64,7 @@ def steering(tmp_path_factory, ngspice):
     for match in re.finditer(r"^steer pd=(\d) code=(\d+) bit=(\d) s=(\S+) g=(\S+)$", output, re.M):
         power_down, code, bit = (int(text) for text in match.groups()[:3])
         found[(power_down, code, bit)] = (float(match[4]), float(match[5]))
-    assert len(found) == 2 * len(CODES) * BITS, output[-2000:]
+    assert len(found) == 2 * len(CODES) * (BITS + 1), output[-2000:]
     return found
 
 
@@ -82,3 +82,12 @@ def test_each_leg_goes_to_s_only_when_its_bit_is_set_and_pd_is_low(steering, pow
             on, off = (to_s, to_g) if on_s else (to_g, to_s)
             assert on < ON_LIMIT
             assert off > OFF_LIMIT
+
+
+@pytest.mark.parametrize("power_down", [0, 1])
+def test_termination_always_goes_to_g(steering, power_down):
+    for code in CODES:
+        to_s, to_g = (resistance(current) for current in steering[(power_down, code, BITS)])
+        print(f"PD {power_down}, code {code:2d}, TERM: {to_s:.3g} ohm to S, {to_g:.3g} ohm to G")
+        assert to_g < ON_LIMIT
+        assert to_s > OFF_LIMIT

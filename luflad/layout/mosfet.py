@@ -292,3 +292,24 @@ def place(canvas, device, x, y, rotation=0, mirror=False):
         return (snap(moved_box.left), snap(moved_box.bottom), snap(moved_box.right), snap(moved_box.top))
     return Placed(device, moved(device.source), moved(device.drain), moved(device.gate), moved(device.diffusion),
                   moved(device.outline), transform)
+
+
+def diffusion_shares(size):
+    """Drain and source area (um2) and perimeter (um) of one finger, as drawn.
+
+    Each contact column runs from gate to gate, or from a gate to the
+    diffusion's end. Its perimeter counts all four edges, as Magic's
+    extraction does. The totals are shared evenly among the fingers, as
+    for m fingers.
+    """
+    check(size)
+    geometry = _geometry(size)
+    ends = [0.0] + [edge for x in geometry["gates"] for edge in (x, x + size.length)] + [geometry["diffusion"][2]]
+    totals = {"d": [0.0, 0.0], "s": [0.0, 0.0]}
+    for index in range(size.fingers + 1):
+        width = ends[2 * index + 1] - ends[2 * index]
+        entry = totals["s" if index % 2 == 0 else "d"]
+        entry[0] += width * size.width
+        entry[1] += 2 * (width + size.width)
+    return {"ad": round(totals["d"][0] / size.fingers, 4), "as": round(totals["s"][0] / size.fingers, 4),
+            "pd": round(totals["d"][1] / size.fingers, 4), "ps": round(totals["s"][1] / size.fingers, 4)}

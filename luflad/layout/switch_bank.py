@@ -3,11 +3,12 @@
 """Seven slices side by side. A bit's slice holds its G gate at the bottom,
 its drivers in a band across the middle, and its S gate at the top, drawn
 as the G gate mirrored about a horizontal line. The middle slice holds the
-termination gate and the PD inverter. Every gate's sources reach the met4
+termination gate and the PD inverter. Every gate's sources reach the met5
 bus of its side (S on top, G at the bottom) through via stacks along its
-source bar, and its drains reach the leg's met3 link through a via2 array.
-Slices and gates are identical, so the gates differ only by their place
-along the buses."""
+source bar and a met4 strip beside the gate. A leg's drains are joined by a
+met3 link that is fed at its midpoint from the bottom edge on met4. Slices
+and gates are identical, so the gates differ only by their place along the
+buses."""
 
 from dataclasses import dataclass
 
@@ -25,19 +26,25 @@ SLICE_PITCH = 10.65
 # Gate cell: NMOS at the origin, PMOS to its right in its own n-well
 PMOS_X = 9.41
 SOURCE_MET3 = (-0.55, -0.05)
+SOURCE_MET4 = (-1.45, -0.05)
 LINK_X = (0.5, 2.0)
 LINK_VIAS_Y = (6.3, 7.75)
+CODE_X = (4.575, 4.975)
+BUS_EDGE = 1.5
 
 # Slice rows, from the bottom
-G_GATE_Y = 0.85
+G_GATE_Y = BUS_EDGE
 VSS_Y = G_GATE_Y + 8.86
 N_ROW_Y = VSS_Y + 0.78
-GATE_ZONE = 1.0
+GATE_ZONE = 1.4
 P_ROW_Y = N_ROW_Y + 1.435 + GATE_ZONE + 2.435
 VDD_Y = P_ROW_Y + 0.5
 S_GATE_Y = P_ROW_Y + 9.35
 TOP_TAP_Y = S_GATE_Y + 0.85
 MIDDLE_Y = N_ROW_Y + 1.435 + GATE_ZONE / 2
+CODE_Y = N_ROW_Y + 2.6
+LINK_MIDDLE_Y = (G_GATE_Y + S_GATE_Y) / 2
+TOP = S_GATE_Y + BUS_EDGE
 
 # Driver columns in a slice
 INVERTER_X = 2.4
@@ -46,6 +53,29 @@ NAND_B_X = 6.0
 EDGE_X = 9.75
 PDB_VIA_X = 7.7
 TIE_X = 8.0
+
+
+# Sizes that the rows and columns above were laid out for, as (W, L, fingers)
+FLOORPLAN_SIZES = {
+    "switch_n": (8.0, 0.15, 20),
+    "switch_p": (4.0, 0.15, 1),
+    "nand_n": (1.0, 0.15, 2),
+    "nand_p": (2.0, 0.15, 2),
+    "inverter_n": (1.0, 0.15, 2),
+    "inverter_p": (2.0, 0.15, 2),
+    "power_down_n": (1.0, 0.15, 2),
+    "power_down_p": (2.0, 0.15, 2),
+}
+
+
+def check_sizes(sizes):
+    """Refuse a size table that this floorplan was not laid out for."""
+    drawn = {key: (size.width, size.length, size.fingers) for key, size in sizes.items()}
+    if drawn != FLOORPLAN_SIZES:
+        changed = sorted(set(drawn) ^ set(FLOORPLAN_SIZES)
+                         | {key for key in drawn if drawn[key] != FLOORPLAN_SIZES.get(key)})
+        raise ValueError(f"the switch bank floorplan is laid out for {FLOORPLAN_SIZES}; "
+                         f"the size table differs at {', '.join(changed)}")
 
 
 @dataclass
@@ -83,16 +113,21 @@ def draw_gate(layout):
     canvas.box("met1", pmos.source[0], source[1], pmos.source[2], pmos.source[3])
     canvas.box("met2", nmos.drain[2], pmos.drain[1], pmos.drain[0], pmos.drain[3])
 
-    # Stack the source bar up to met4
+    # Stack the source bar up to met3, leaving gaps for the leg and code lines
     canvas.box("met2", *source)
-    met3 = (source[0], SOURCE_MET3[0], source[2], SOURCE_MET3[1])
-    canvas.box("met3", *met3)
     vias.array(canvas, source, "via1", rules.MET1_VIA1_END, rules.MET1_VIA1_END)
-    vias.array(canvas, source, "via2", rules.MET2_VIA2_END, 0.06)
-    vias.array(canvas, met3, "via3", rules.MET3_VIA3_END, rules.MET3_VIA3_END)
+    gaps = [(LINK_X[0] - rules.MET3_SPACING, LINK_X[1] + rules.MET3_SPACING),
+            (CODE_X[0] - rules.MET3_SPACING, CODE_X[1] + rules.MET3_SPACING)]
+    edges = [gaps[0][1], gaps[1][0], gaps[1][1], source[2]]
+    for left, right in zip(edges[0::2], edges[1::2]):
+        piece = (left, SOURCE_MET3[0], right, SOURCE_MET3[1])
+        canvas.box("met3", *piece)
+        vias.array(canvas, (left, source[1], right, source[3]), "via2", rules.MET2_VIA2_END, 0.06)
+        vias.array(canvas, piece, "via3", rules.MET3_VIA3_END, rules.MET3_VIA3_END)
 
-    # Spread the source onto a met4 pad over the gate, and up to the met5 bus
-    pad = (source[0], SOURCE_MET3[0], source[2], nmos.diffusion[3])
+    # Land the source on met4 beside the gate, off the drain plate, and on up to the met5 bus
+    gap = (LINK_X[0] - rules.MET4_SPACING, LINK_X[1] + rules.MET4_SPACING)
+    pad = (gap[1], SOURCE_MET4[0], source[2], SOURCE_MET4[1])
     canvas.box("met4", *pad)
     vias.array(canvas, pad, "via4", rules.MET4_VIA4_ENCLOSURE, rules.MET4_VIA4_ENCLOSURE)
 
@@ -132,11 +167,15 @@ def draw_slice(canvas, layout, gate, x0, bit):
         s_nmos_gate = moved(gate.nmos.gate, x0, S_GATE_Y, mirror=True)
         s_pmos_gate = moved(gate.pmos.gate, x0, S_GATE_Y, mirror=True)
 
-    # Leg link on met3 from the drains into the band
+    # Leg link on met3 between the drains, fed at its middle from the bottom edge on met4
     link_bottom = G_GATE_Y + LINK_VIAS_Y[0] - rules.MET3_VIA2_ENCLOSURE
     link_top = (S_GATE_Y - LINK_VIAS_Y[0] + rules.MET3_VIA2_ENCLOSURE if bit != "term"
-                else middle + 0.5)
-    terminals["leg"] = canvas.box("met3", x0 + LINK_X[0], link_bottom, x0 + LINK_X[1], link_top)
+                else LINK_MIDDLE_Y + 0.5)
+    canvas.box("met3", x0 + LINK_X[0], link_bottom, x0 + LINK_X[1], link_top)
+    canvas.box("met4", x0 + LINK_X[0], 0.0, x0 + LINK_X[1], LINK_MIDDLE_Y + 0.5)
+    vias.array(canvas, (x0 + LINK_X[0], LINK_MIDDLE_Y - 0.5, x0 + LINK_X[1], LINK_MIDDLE_Y + 0.5), "via3",
+               rules.MET3_VIA3_END, rules.MET3_VIA3_END)
+    terminals["leg"] = (x0 + LINK_X[0], 0.0, x0 + LINK_X[1], 1.0)
 
     # Substrate and n-well taps
     tap.draw_horizontal(canvas, "p", VSS_Y, x0 + 0.2, x0 + 8.9)
@@ -207,11 +246,27 @@ def draw_slice(canvas, layout, gate, x0, bit):
 
     # Bring PDB down from the met4 rail
     canvas.box("met1", nand_b_n.gate[2] - 0.1, middle - 0.13, x0 + PDB_VIA_X + 0.25, middle + 0.13)
-    vias.stack(canvas, x0 + PDB_VIA_X, middle, "met1", "met4")
+    vias.stack(canvas, x0 + PDB_VIA_X, middle, "met1", "met3")
+    draw_power_down_drop(canvas, x0 + PDB_VIA_X, middle)
 
-    # Label the code input on its gates
-    terminals["code"] = (nand_a_n.gate[0], nand_a_n.gate[3], nand_a_n.gate[2], nand_a_p.gate[1])
+    # Take the code input up to the top edge
+    terminals["code"] = draw_input(canvas, x0, (nand_a_n.gate[0] + nand_a_n.gate[2]) / 2)
     return terminals
+
+
+def draw_power_down_drop(canvas, x, y):
+    """Run PDB on met3 from (x, y) up to the met4 rail over the VDD row."""
+    canvas.box("met3", x - 0.25, y, x + 0.25, VDD_Y)
+    vias.stack(canvas, x, VDD_Y, "met3", "met4")
+
+
+def draw_input(canvas, x0, gate_x):
+    """Run a gate's input on met3 from the band up to the top edge; return the pin box."""
+    x = x0 + (CODE_X[0] + CODE_X[1]) / 2
+    canvas.box("met1", min(gate_x, x) - 0.16, CODE_Y - 0.13, max(gate_x, x) + 0.16, CODE_Y + 0.13)
+    vias.stack(canvas, x, CODE_Y, "met1", "met3")
+    canvas.box("met3", x0 + CODE_X[0], CODE_Y, x0 + CODE_X[1], TOP)
+    return (x0 + CODE_X[0], TOP - 1.0, x0 + CODE_X[1], TOP)
 
 
 def draw_term_band(canvas, layout, x0, g_nmos_gate, g_pmos_gate, terminals):
@@ -223,7 +278,8 @@ def draw_term_band(canvas, layout, x0, g_nmos_gate, g_pmos_gate, terminals):
     # Join the drains (PDB) and lift them to the met4 rail
     plate = power_down_n.drain
     canvas.box("met2", plate[0], plate[1], plate[2], power_down_p.drain[3])
-    vias.stack(canvas, (plate[0] + plate[2]) / 2, middle, "met2", "met4")
+    vias.stack(canvas, (plate[0] + plate[2]) / 2, middle, "met2", "met3")
+    draw_power_down_drop(canvas, (plate[0] + plate[2]) / 2, middle)
 
     # Tie the NMOS gate to VDD and the PMOS gate to VSS
     down = g_nmos_gate[1] + (g_nmos_gate[3] - g_nmos_gate[1]) / 2
@@ -232,11 +288,12 @@ def draw_term_band(canvas, layout, x0, g_nmos_gate, g_pmos_gate, terminals):
     via1(canvas, x0 + TIE_X, VDD_Y)
     canvas.box("met1", g_pmos_gate[0], g_pmos_gate[1], g_pmos_gate[2], VSS_Y)
 
-    terminals["code"] = (power_down_n.gate[0], power_down_n.gate[3], power_down_n.gate[2], power_down_p.gate[1])
+    terminals["code"] = draw_input(canvas, x0, (power_down_n.gate[0] + power_down_n.gate[2]) / 2)
     return terminals
 
 
-def build(layout):
+def build(layout, sizes=SIZES):
+    check_sizes(sizes)
     canvas = Canvas(layout, NAME)
     gate = draw_gate(layout)
     width = SLICE_PITCH * len(SLICES)
@@ -263,12 +320,12 @@ def build(layout):
     via1(canvas, snap(width + 0.09), TOP_TAP_Y)
     canvas.box("met2", snap(width - 0.07), VSS_Y, snap(width + 0.25), TOP_TAP_Y)
     vdd = canvas.box("met1", 0.0, VDD_Y - rail, snap(width - 0.34), VDD_Y + rail)
-    canvas.box("met4", 0.0, MIDDLE_Y - 0.25, snap(width - 0.34), MIDDLE_Y + 0.25)
+    canvas.box("met4", 0.0, VDD_Y - 0.25, snap(width - 0.34), VDD_Y + 0.25)
 
     # Run the S and G buses on met5, as wide as the cell allows, since their length sets the spread
     half_gap = rules.MET5_SPACING / 2
-    g_bus = canvas.box("met5", 0.0, G_GATE_Y + SOURCE_MET3[0], snap(width - 0.34), MIDDLE_Y - half_gap)
-    s_bus = canvas.box("met5", 0.0, MIDDLE_Y + half_gap, snap(width - 0.34), S_GATE_Y - SOURCE_MET3[0])
+    g_bus = canvas.box("met5", 0.0, 0.0, snap(width - 0.34), MIDDLE_Y - half_gap)
+    s_bus = canvas.box("met5", 0.0, MIDDLE_Y + half_gap, snap(width - 0.34), TOP)
 
     # Label the ports
     centre = snap(term_x + gate.cell.dbbox().center().x)
@@ -279,9 +336,9 @@ def build(layout):
     for port in PORTS:
         if port in ("S", "G", "VDD", "VSS"):
             continue
-        box = pins[port]
-        if port.startswith(("LEG", "TERM")):
-            canvas.pin(port, box[0], MIDDLE_Y - 0.5, box[2], MIDDLE_Y + 0.5, metal="met3")
-        else:
-            canvas.pin(port, *box)
+        canvas.pin(port, *pins[port], metal="met4" if port.startswith(("LEG", "TERM")) else "met3")
+
+    # Put the lower left corner at the origin
+    box = canvas.cell.dbbox()
+    canvas.cell.transform(kdb.DTrans(-box.left, -box.bottom))
     return canvas.cell

@@ -35,6 +35,8 @@ Every pinned package is served by PyPI at the pinned version, so none is replace
 | Cell | Contents | State |
 |---|---|---|
 | `r2r_ladder` | The ladder at R = 10 kOhm: 38 sky130_fd_pr__res_high_po_0p69 units of 20 kOhm in one row with a dummy at each end, each R a parallel pair and each 2R two pairs in series, every group common-centroid about the row's centre, substrate taps on both sides | DRC, LVS and extraction with wire resistance pass |
+| `switch_bank` | 13 transmission gates at VX (an S and a G gate for each bit, and the termination's always-on gate) with their drivers from CODE0 to CODE5 and PD | DRC, LVS and extraction with wire resistance pass |
+| `mosfet_examples` | The MOSFET generator's smallest device of each kind and two multi-finger devices | DRC and LVS pass |
 
 The ladder's ports are labelled on met1, and its signal pins sit within 2.5 um of the row's centre. The 2R legs' middle routes all have the same length and width. The routes from each leg's outer pair to its pin differ by up to 11 um of met2, because the pairs sit at different distances from the centre, and the seven legs' extracted wiring differs by 1.1 ohm (figures and runs in `doc/runs.md`).
 
@@ -45,6 +47,40 @@ The ladder's ports are labelled on met1, and its signal pins sit within 2.5 um o
 | LEG4, LEG2, LEG0 | top | Leg ends of bits 4, 2 and 0, to the switches |
 | TERM | top | End of the 2R termination, to the always-on gate |
 | VSS | bottom | Substrate taps and dummies |
+
+### MOSFET generator
+
+`luflad.layout.mosfet` draws nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt devices from a kind, a finger width, a gate length and a finger count. You call `mosfet.draw(layout, Size(kind, width, length, fingers))` once for each size and place the cell it returns with `mosfet.place`. In the device's own coordinates the fingers stand upright across the diffusion. The sources are joined by a met1 bar below, the drains by a met2 plate over the diffusion, and the gates by a contacted poly bar above with a met1 bar on it. The body is left to you: place taps, and an n-well tap for a PMOS.
+
+A size that the rules or the kit's models do not allow is refused with a ValueError that names the rule: a finger under 0.42 um (difftap.2), a length under 0.15 um (0.35 um for pfet_01v8_lvt), a width or length over 100 um, a value off the 5 nm grid, or a finger count outside 1 to 200. The cell `mosfet_examples` holds the smallest device of each kind and two multi-finger devices, so that every sign-off run checks what the generator draws.
+
+### Switch bank
+
+`switch_bank` steers each leg of the ladder to S or to G. It is drawn from the size table in `luflad/switch_sizes.py`, which `cells/switch_bank.py` also reads to write the schematic.
+
+| Device | Size (W x fingers / L, um) | Role |
+|---|---|---|
+| Gate NMOS | 8 x 20 / 0.15 | Conducts at VX |
+| Gate PMOS | 4 / 0.15 | Kept small for the capacitance at S |
+| NAND of CODEk and PDB | n 1 x 2 / 0.15 in series, p 2 x 2 / 0.15 | Gives the G enable |
+| Inverter | n 1 x 2 / 0.15, p 2 x 2 / 0.15 | Gives the S enable |
+| PD inverter | the same as the inverter, once | Gives PDB |
+
+A leg goes to S while its CODE bit is high and PD is low, and to G otherwise, so power-down steers every leg to G whatever the code. TERM goes to G through an always-on gate of the same size.
+
+The cell is seven slices side by side, one for each bit and the termination slice in the middle. A bit's G gate sits at the bottom of its slice and its S gate at the top, drawn as the same cell mirrored, with the drivers in a band between them. Every gate joins its bus through via stacks along its source bar and a met4 strip beside the gate. The S and G buses run on met5, as wide as the cell allows, with their pins over the middle slice. A leg's drains are joined by a met3 link from the G gate to the S gate, fed at its midpoint on met4 from the bottom edge, so the S and G gates of a leg see the same wiring. A substrate tap row runs along the top as well as through the band, because the band's n-well cuts the upper gates off from the band's taps.
+
+Connect S and G at their pins. The gates differ only by their place along the buses, so a bus fed at one end would spread the gates' on-resistance past the pin-fed figure.
+
+| Port | Metal | Description |
+|---|---|---|
+| LEG0 to LEG5, TERM | met4, bottom edge, one in each slice | To the ladder's legs |
+| S | met5, top half, over the middle slice | The virtual ground of A1 |
+| G | met5, bottom half, over the middle slice | Held at S by A2 |
+| CODE0 to CODE5, PD | met3, top edge, one in each slice | Latched code bits and power-down, high to steer every leg to G |
+| VDD, VSS | met1 rails through the band | Supply; VSS also ties the top tap row |
+
+The floorplan's rows and columns are laid out for the sizes in the table above, and the layout refuses any other size table with a ValueError. The switchbank generator of the primitives, at three parameter sets, is not built yet.
 
 ## Linearity and THD
 
@@ -78,7 +114,8 @@ FILE holds the evenly spaced (time, value) rows that ngspice's `wrdata` writes. 
 
 | Path | Contents |
 |---|---|
-| `luflad/layout` | Rules, the high_po unit, the resistor row, taps, track routing, cells |
+| `luflad/layout` | Rules, the high_po unit, the resistor row, the MOSFET generator, taps, vias, track routing, cells |
+| `luflad/switch_sizes.py` | The switch bank's size table |
 | `luflad/linearity.py`, `luflad/spectrum.py` | Linearity and THD reduction |
 | `luflad/ladder.py` | Reduction of the ladder's leg currents, and each leg's extracted wiring |
 | `luflad/extraction.py` | Reading of extracted netlists, and nodal analysis of their wire resistors |
