@@ -178,8 +178,10 @@ def draw_slice(canvas, layout, gate, x0, bit):
     terminals["leg"] = (x0 + LINK_X[0], 0.0, x0 + LINK_X[1], 1.0)
 
     # Substrate and n-well taps
-    tap.draw_horizontal(canvas, "p", VSS_Y, x0 + 0.2, x0 + 8.9)
-    tap.draw_horizontal(canvas, "n", VDD_Y, x0 + 0.3, x0 + 10.0)
+    # Keep the taps short, since every contact adds a node to the extracted netlist
+    tap.draw_horizontal(canvas, "p", VSS_Y, x0 + 2.4, x0 + 5.4)
+    tap.draw_horizontal(canvas, "n", VDD_Y, x0 + 5.0, x0 + 10.0)
+    tap.draw_horizontal(canvas, "p", TOP_TAP_Y, x0 + 3.0, x0 + 6.0)
     nwell_x = (x0 + PMOS_X - rules.NWELL_PDIFF_ENCLOSURE, x0 + PMOS_X + gate.pmos.diffusion[2] - PMOS_X
                + rules.NWELL_PDIFF_ENCLOSURE)
     canvas.box("nwell", x0, N_ROW_Y + 1.4, x0 + SLICE_PITCH, VDD_Y + 0.385)
@@ -314,8 +316,7 @@ def build(layout, sizes=SIZES):
     vss = canvas.box("met1", 0.0, VSS_Y - rail, snap(width + 0.25), VSS_Y + rail)
 
     # Tap the substrate above the S gates too, since the band's n-well cuts them off from its taps
-    top_tap = tap.draw_horizontal(canvas, "p", TOP_TAP_Y, 0.2, snap(width - 0.5))
-    canvas.box("met1", top_tap[2], top_tap[1], snap(width + 0.25), top_tap[3])
+    canvas.box("met1", 0.2, TOP_TAP_Y - rail, snap(width + 0.25), TOP_TAP_Y + rail)
     via1(canvas, snap(width + 0.09), VSS_Y)
     via1(canvas, snap(width + 0.09), TOP_TAP_Y)
     canvas.box("met2", snap(width - 0.07), VSS_Y, snap(width + 0.25), TOP_TAP_Y)
