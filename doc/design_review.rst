@@ -5,7 +5,7 @@ VGA6 scales a signal around VCM by code/64 with a current-mode R-2R ladder whose
 
 Rows DR-1 to DR-10 come from the first review of the plan. Rows DR-11 to DR-15 come from a second review, which read the plan and the specification without simulating. Each of those was checked here by the shortest calculation or simulation that would show it, and all five held for the plan. Rows DR-16 to DR-18 come from a third review of the plan as changed by DR-11 to DR-15, made by one reviewer given only the requirements and the changed plan. DR-16 set R = 10 kOhm, and the ladder is now built at that value.
 
-Where a row's covering test is not built yet, it names the open issue whose part will carry it, or says that no open issue builds that part yet. Row B-1 was found here, while the ladder was redrawn, and is not part of the plan's reviews.
+Where a row's covering test is not built yet, it names the open issue whose part will carry it, or says that no open issue builds that part yet. Row B-1 was found here, while the ladder was redrawn, and is not part of the plan's reviews. Rows S-1 to S-6 come from a review of the drawn switch bank by one reviewer given the cell's requirements, its sources and its extracted netlist, who simulated copies of the extracted cell at all 30 points.
 
 Findings
 --------
@@ -127,3 +127,46 @@ Found while building
      - medium
      - Not decided here, as it belongs to the amplifiers' resistors. Two parallel quads in series give 10 kOhm from 8 units with a mismatch of 1/sqrt(8) of a unit's, which meets the offset budget's half, at 8 more units for A0 and 4 more for A1. A parallel pair keeps 2 units per R but has 1/sqrt(2) of a unit's mismatch, not half, which raises the RF-against-RC and RIN-against-RS terms of the offset budget.
      - Shown by enumerating every series-parallel network of 1 to 8 equal units. Not built yet: issue 9 loads its amplifiers with RF, RC, RF0, RIN and RS, and the offset rows (``vga6:spec:output_offset``) carry the result.
+
+Switch bank review
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 25 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S-1
+     - The capacitance at S at code 63 is 2.9 to 3.4 pF at the 30 points, against the plan's 0.6 pF for the six S gates. The schematic alone gives 2.25 pF, so most of it is the on gates' own channel and overlap capacitance at 160 um each. G carries about as much at code 0, which is A2's load. The plan's figure is smaller than six gates of this width give. With about 6 pF on S, the plan's own bandwidth method puts the S signal pole near 4.7 MHz and the four-pole cascade at 2.0 MHz at the resistor-high, capacitor-high crossing, against the 2.0 MHz row.
+     - high
+     - The met4 landing of each gate's sources was moved off its drain plate. That did not lower the figure: at tt, 27 C, 1.8 V the reviewer's AC run of the extracted cell read 3.16 pF before, and the same kind of run here read 3.19 pF after, with the legs' met3 links now fed from the bottom edge. The gate width stays at 160 um, because halving it doubles the switches' share of the 0.05 LSB DNL budget. The bandwidth budget must be redone with the extracted capacitance at S and G, which belongs to the amplifiers' part.
+     - ``target_switch_s_capacitance`` prints the extracted figure at all 30 points against 0.6 pF as a stretch row. Not built yet: issue 9 carries the bandwidth and phase-margin rows and the schematic path study, and ``vga6:spec:bandwidth`` holds the block's row open.
+   * - S-2
+     - No leg, code or PD pin could be reached from the cell's edge. All sat in the band between the met5 buses, under a met4 rail, inside a 75 x 26 um cell.
+     - medium
+     - LEG0 to LEG5 and TERM leave at the bottom edge on met4, which feeds each leg's met3 link at its midpoint so that the S and G gates keep the same wiring. CODE0 to CODE5 and PD leave at the top edge on met3, away from the ladder's side. The PDB rail moved to the VDD row, and the cell's corner is at the origin.
+     - ``tests/test_switch_bank_layout.py::test_leg_and_logic_pins_reach_their_edge`` and ``::test_cell_starts_at_the_origin``.
+   * - S-3
+     - The layout's rows and columns are fixed numbers laid out for one size table. A changed table built without an error but drew via2 cuts off their met2 (a 6 um finger) or merged driver diffusions (four inverter fingers).
+     - medium
+     - The layout refuses any size table other than the one its floorplan was laid out for, naming the sizes that differ. A generator that derives the floorplan from the sizes is the switchbank primitive, which is not built yet (``luflad:primitives:switchbank``).
+     - ``tests/test_switch_bank_layout.py::test_size_table_the_floorplan_does_not_fit_is_refused``.
+   * - S-4
+     - The gates differ only by their place along the buses. Fed at the pins over the middle slice the spread is within 2%, but a G bus fed at its end gave 2.6% over the G gates at ff, -40 C, 1.98 V.
+     - low
+     - The README tells the user to connect S and G at their pins. The pins sit over the middle slice, and the gates are placed symmetric about them.
+     - ``tests/test_switch_bank_layout.py::test_gates_sit_symmetric_about_their_bus_pin``. A run with the buses fed at their ends was made only by the reviewer and is not repeated by any test.
+   * - S-5
+     - The schematic had no drain and source areas, so on the schematic the power-down current into S at ss, 125 C, 1.62 V read 67 pA against 3.55 nA extracted, and the capacitance at S read low.
+     - low
+     - ``cells/switch_bank.py`` writes ad, as, pd and ps from the MOSFET generator's drawn geometry, shared among the fingers.
+     - ``tests/test_mosfet.py::test_extracted_diffusion_matches_the_shares`` holds the shares to Magic's extracted areas within 1%.
+   * - S-6
+     - No test stepped the termination gate, so a termination gate wired off in both the schematic and the layout would have passed.
+     - low
+     - The steering test drives TERM too.
+     - ``tests/test_switch_bank_logic.py::test_termination_always_goes_to_g``, with PD low and high at four codes.
