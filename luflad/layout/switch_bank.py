@@ -16,7 +16,7 @@ import klayout.db as kdb
 
 from luflad.layout import mosfet, rules, tap, vias
 from luflad.layout.geometry import Canvas, snap
-from luflad.switch_sizes import BITS, PORTS, SIZES
+from luflad.switch_sizes import PORTS, SIZES
 
 NAME = "switch_bank"
 GATE = "switch_gate"
@@ -177,7 +177,6 @@ def draw_slice(canvas, layout, gate, x0, bit):
                rules.MET3_VIA3_END, rules.MET3_VIA3_END)
     terminals["leg"] = (x0 + LINK_X[0], 0.0, x0 + LINK_X[1], 1.0)
 
-    # Substrate and n-well taps
     # Keep the taps short, since every contact adds a node to the extracted netlist
     tap.draw_horizontal(canvas, "p", VSS_Y, x0 + 2.4, x0 + 5.4)
     tap.draw_horizontal(canvas, "n", VDD_Y, x0 + 5.0, x0 + 10.0)

@@ -80,6 +80,15 @@ Connect S and G at their pins. The gates differ only by their place along the bu
 | CODE0 to CODE5, PD | met3, top edge, one in each slice | Latched code bits and power-down, high to steer every leg to G |
 | VDD, VSS | met1 rails through the band | Supply; VSS also ties the top tap row |
 
+Two benches check the extracted cell at every point of the specification's grid, and `luflad.switch_bench` reduces what they write. Their rows are the project's own design targets, named `target_...` in `signoff/vga6.toml`, and their figures are recorded in `doc/runs.md`.
+
+| Bench | Deck | What it does | Rows |
+|---|---|---|---|
+| `switch_ron` | `benches/switch_ron.sp` | Drives each leg pin of a bank alone 1 mV above VX, with S and G at VX, at code 63 for the S gates and code 0 for the others | `target_switch_ron` (worst gate), `target_switch_ron_spread` (largest minus smallest over the mean) |
+| `switch_ladder` | `benches/switch_ladder.sp` | Feeds the extracted ladder from VT = VX + 0.4 V and VX - 0.4 V into the bank, with S and G held at VX, and takes the current into S at all 64 codes. Then, with PD high at code 63, the current into S with G at VX and at VT. Then the admittance at S at 1 MHz | `target_ladder_switch_dnl` and `_inl` (worst of both polarities), `target_ladder_switch_dnl_mismatch` (40 samples at tt, 27 C, both supplies), `target_switch_pd_leakage`, and `target_switch_s_capacitance`, a stretch row against the plan's 0.6 pF |
+
+The post script reduces the 64 currents of each polarity with `luflad.linearity.from_levels`. `python -m luflad.switch_bench ron|ladder [FOLDER]` prints the figures of a run folder (default `$SIGNOFF_DIR`) and exits 1 on a missing or garbled file.
+
 The floorplan's rows and columns are laid out for the sizes in the table above, and the layout refuses any other size table with a ValueError. The switchbank generator of the primitives, at three parameter sets, is not built yet.
 
 ## Linearity and THD
@@ -115,7 +124,7 @@ FILE holds the evenly spaced (time, value) rows that ngspice's `wrdata` writes. 
 | Path | Contents |
 |---|---|
 | `luflad/layout` | Rules, the high_po unit, the resistor row, the MOSFET generator, taps, vias, track routing, cells |
-| `luflad/switch_sizes.py` | The switch bank's size table |
+| `luflad/switch_sizes.py`, `luflad/switch_bench.py` | The switch bank's size table, and the reduction of its benches |
 | `luflad/linearity.py`, `luflad/spectrum.py` | Linearity and THD reduction |
 | `luflad/ladder.py` | Reduction of the ladder's leg currents, and each leg's extracted wiring |
 | `luflad/extraction.py` | Reading of extracted netlists, and nodal analysis of their wire resistors |

@@ -1,19 +1,27 @@
 # Run records
 
-These are the CPU costs that the CI budget is planned from, and the figures of the layouts they measured. A core-second is one second of CPU time, user plus system, of a command and all of its child processes, as `/usr/bin/time -f "%e %U %S"` reports it. Each figure is the median of three runs on an AMD EPYC machine with 8 cores, made on 2026-12-24 while nothing else of the project's was running.
+These are the CPU costs that the CI budget is planned from, and the figures of the layouts they measured. A core-second is one second of CPU time, user plus system, of a command and all of its child processes, as `/usr/bin/time -f "%e %U %S"` reports it. Each figure is the median of three runs on an AMD EPYC machine with 8 cores, made on 2026-12-24 while nothing else of the project's was running, unless its row says otherwise. The switch bank's rows were made on 2026-12-25 while other simulations of the project shared the machine, so their wall times are long, and the sign-off run was held to 2 cores.
 
 ## CPU cost
 
 | Run | Command | Wall | Core-seconds |
 |---|---|---|---|
-| Sign-off of the ladder at R = 10 kOhm: lock, DRC (KLayout and Magic), LVS, extraction with wire resistance ("rc"), rebuilt views, the spacing fault | `make layout netlists`, then `/usr/bin/time signoff run signoff/vga6.toml` | 10.1 s | 14.8 |
+| Sign-off of the ladder, the switch bank and the MOSFET examples: lock, DRC (KLayout and Magic), LVS, extraction with wire resistance ("rc") of the ladder and the switch bank, rebuilt views, two faults, and 140 runs of the switch benches (`switch_ron` and `switch_ladder` at 30 points, and `switch_ladder` over 40 mismatch samples at tt, 27 C, both supplies). One run, not a median | `make layout netlists`, then `taskset -c 0,1 /usr/bin/time signoff run signoff/vga6.toml`, so that it had the 2 cores of CI | 1501 s | 2956 |
 | The extracted-ladder test: `signoff extract` of the ladder with "rc", one ngspice run at tt, 27 C, and the nodal solves | `/usr/bin/time .venv/bin/python -m pytest -q tests/test_r2r_ladder_extracted.py` | 7.7 s | 9.9 |
 | The linearity and THD tests, with one ngspice run of a tone with known harmonics (no kit models) | `OPENBLAS_NUM_THREADS=1 /usr/bin/time .venv/bin/python -m pytest -q tests/test_linearity.py tests/test_spectrum.py` | 1.2 s | 1.2 |
-| Every test, with numpy's BLAS on one thread as `make test` runs it | `OPENBLAS_NUM_THREADS=1 /usr/bin/time .venv/bin/python -m pytest -q` | 7.6 s | 7.5 |
+| Every test, with numpy's BLAS on one thread as `make test` runs it. One run, not a median | `OPENBLAS_NUM_THREADS=1 taskset -c 4,5 /usr/bin/time .venv/bin/python -m pytest -q` | 32.1 s | 31.8 |
+| One `switch_ron` run: a bank alone, 13 operating points | `/usr/bin/time ngspice -b run.sp` in a copy of the sign-off run folder of tt, 27 C, 1.62 V, three runs sharing one core | | 4.3 |
+| One `switch_ladder` run without mismatch: the ladder and a bank, 137 operating points and one AC point. One run, not a median | the same, in a copy of the folder of tt, 27 C, 1.62 V, with the deck's `.nodeset` | 19.5 s | 18.9 |
+| One `switch_ladder` run of a mismatch sample. One run, not a median | the same, in a copy of the folder of sample 1 at ss, 125 C, 1.62 V from `signoff sim signoff/vga6.toml switch_ladder` | 17.1 s | 16.5 |
+| The switch bank's bench tests: the post script's cases, and one ngspice run of each bench on the schematics at tt, 27 C, 1.8 V. One run, not a median | `OPENBLAS_NUM_THREADS=1 /usr/bin/time .venv/bin/python -m pytest -q tests/test_switch_bench.py` | 15.6 s | 15.1 |
 | Making `.venv` from the pins, with pip's cache off | `/usr/bin/time make venv`, with `.venv` renamed so that it is made anew | 14.8 s | 14.3 |
 | One ngspice process that only loads the kit's models (`.lib` of `libs.tech/combined/sky130.lib.spice`, section tt, one resistor, no analysis) | `/usr/bin/time ngspice -b benches/model_load.sp`, run in a folder that holds its `models.spice` and a `.spiceinit` with `set num_threads=1` | 3.5 s | 3.5 |
 
-The sign-off run simulates nothing yet, because no bench exists, so its cost is the layout checks and the one fault. The model load is below the 5 to 6 s that the CI plan assumes for every ngspice process (an earlier record on the same kind of machine measured 5.2 s), so the plan's figure stays the budget. Together the sign-off and the tests take about 22 core-seconds against the plan's 100 core-minutes. Without the one-thread setting, numpy's idle BLAS threads tripled the core-seconds of the linearity and THD tests (3.6 against 1.2).
+The switch benches are the first that the sign-off simulates, and they take nearly all of its 2956 core-seconds (49 core-minutes, 25 minutes on 2 cores). By the single runs above they are about 2 core-minutes of `switch_ron`, 9.5 of `switch_ladder` at the 30 points and 22 of its 80 mismatch samples, and the rest is signoff's own work around each run. The plan's CI budget has no line for these benches. With the sign-off, the tests (about half a core-minute) and making `.venv`, CI now takes about 50 core-minutes, within the 100 core-minutes of the plan. The plan's table spends 94 of those on the block's own benches, which are not built yet, so these benches would put the finished plan about 45 core-minutes over. When the static bench exists, the switch benches' runs must be shortened, and the mismatch samples are the largest part.
+
+Without the `.nodeset` on the leg nodes, about half of the `switch_ladder` operating points fell back to gmin stepping. At tt, 27 C, 1.62 V that took 101 of 137 points, and the run cost 60 core-seconds rather than 19. A mismatch sample cost 45 core-seconds rather than 17. The levels moved by at most 2e-5 LSB.
+
+The model load is below the 5 to 6 s that the CI plan assumes for every ngspice process (an earlier record on the same kind of machine measured 5.2 s), so the plan's figure stays the budget. Without the one-thread setting, numpy's idle BLAS threads tripled the core-seconds of the linearity and THD tests (3.6 against 1.2).
 
 The `.venv` figure is one run, not a median, because it depends on the package registry's speed. The model load exits 1 on purpose, as its deck runs no analysis.
 
@@ -29,6 +37,25 @@ The `.venv` figure is one run, not a median, because it depends on the package r
 | `r2r_ladder` | Leg currents against the schematic without wiring | -0.22% (LSB leg) to -0.29% (MSB leg), a listed miss | within 0.2% | `tests/test_r2r_ladder_extracted.py::test_currents_within_schematic_bound` |
 
 The ladder is one row of 38 units and two dummies, 40 columns at a 1.25 um pitch, so it is about 25% smaller than the plan's estimate and close to square. The wiring figures include Magic's model of each unit's contact heads (mcons, li and the licon slot), which is the same on every unit. The hand calculation takes each head as the six mcons feeding the li strip (9.95 ohm), the metal as length over width times 0.125 ohm per square, and each via1 as 4.5 ohm.
+
+## Switch bank figures
+
+The figures below come from the sign-off run in the first table, on the extracted ladder and switch bank, unless a row names another run.
+
+| Figure | Value | Bound | Run |
+|---|---|---|---|
+| Size of `switch_bank` | 74.92 x 27.26 um, 2042.5 um2, against the plan's 60 x 25 um | | `switch_bank.area_um2` of the sign-off run, and `tests/test_switch_bank_layout.py::test_cell_size_against_the_plan` |
+| On-resistance of the worst gate at VX | 8.43 to 26.27 ohm over the 30 points, the worst at ss, 125 C, 1.62 V | at most 50 ohm (`target_switch_ron`) | sign-off, `switch_ron` |
+| Spread of the 13 gates, largest minus smallest over the mean | 0.30 to 0.93%, the worst at ff, -40 C, 1.98 V | at most 2% (`target_switch_ron_spread`) | sign-off, `switch_ron` |
+| DNL of the current into S, both polarities | -0.0170 to -0.0391 LSB, the worst at ss, 125 C, 1.62 V | within 0.05 LSB (`target_ladder_switch_dnl`) | sign-off, `switch_ladder` |
+| INL of the current into S, both polarities | 0.0085 to 0.0196 LSB, the worst at ss, 125 C, 1.62 V | within 0.05 LSB (`target_ladder_switch_inl`) | sign-off, `switch_ladder` |
+| DNL over 40 mismatch samples at tt, 27 C, at 1.62 and 1.98 V | -0.2254 LSB (sample 27, 1.62 V) to +0.1601 LSB (sample 17, 1.98 V) | within 0.3 LSB (`target_ladder_switch_dnl_mismatch`) | sign-off, `switch_ladder` |
+| Current into S with PD high at code 63 | 0.064 nA (ff, -40 C, 1.98 V) to 3.59 nA (sf, 125 C, 1.62 V) | at most 10 nA (`target_switch_pd_leakage`) | sign-off, `switch_ladder` |
+| Capacitance at S at code 63 | 2.96 pF (sf, -40 C, 1.62 V) to 3.43 pF (fs, 125 C, 1.98 V), five to six times the plan's 0.6 pF | stretch row (`target_switch_s_capacitance`) | sign-off, `switch_ladder` |
+| On-resistance of the S gate of LEG5 against 1 / (gds of the NMOS + gds of the PMOS) from its operating point, on the schematic at tt, 27 C, 1.8 V | 9.455 ohm measured, 8.674 ohm from gds; the channel holds 0.92 mV of the 1 mV, the rest drops across the diffusion | within 20% | `tests/test_switch_bench.py::test_on_resistance_against_device_conductance` |
+| DNL at the step from code 31 to 32 from the post script against the hand value from the written currents, on the schematic at tt, 27 C, 1.8 V | -0.0091858 LSB (VT above VX) and -0.0094639 LSB (below), equal to the hand values | within 1e-6 LSB | `tests/test_switch_bench.py::test_step_31_to_32_against_hand_calculation` |
+
+At the 30 points the power-down current into S is set by the default gmin of ngspice (about 65 pA) away from 125 C, and by the S diffusions' junction leakage at 125 C. The capacitance at S is mostly the on gates' own: the schematic gives 2.78 pF at tt, 27 C, 1.8 V (`tests/test_switch_bench.py::test_post_script_prints_finite_figures`). The design review's row S-1 carries what that means for the bandwidth.
 
 ## Linearity and THD checks
 
