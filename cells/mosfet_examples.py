@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 # MOSFET generator examples schematic writer
 
-import argparse
-from pathlib import Path
-
+from luflad import schematic
 from luflad.layout.mosfet_examples import EXAMPLES, NAME, ports
 
 
@@ -21,13 +19,7 @@ def render():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the MOSFET examples' schematic.")
-    parser.add_argument("--out", default=Path(__file__).with_suffix(".spice"), type=Path,
-                        help="file to write (default: the committed schematic beside this script)")
-    path = parser.parse_args(argv).out
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render())
-    print(f"schematic: {path}")
+    schematic.main(render, __file__, "Write the MOSFET examples' schematic.", argv)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 # R-2R ladder schematic writer
 
-import argparse
-from pathlib import Path
-
 import jinja2
 
+from luflad import schematic
 from luflad.layout.resistor import unit_length
 
 UNIT = 20e3
@@ -56,13 +54,7 @@ def render():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the R-2R ladder's schematic.")
-    parser.add_argument("--out", default=Path(__file__).with_suffix(".spice"), type=Path,
-                        help="file to write (default: the committed schematic beside this script)")
-    path = parser.parse_args(argv).out
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render())
-    print(f"schematic: {path}")
+    schematic.main(render, __file__, "Write the R-2R ladder's schematic.", argv)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 # Switch bank schematic writer
 
-import argparse
-from pathlib import Path
-
+from luflad import schematic
 from luflad.layout.mosfet import diffusion_shares
 from luflad.switch_sizes import BITS, PORTS, SIZES
 
@@ -46,13 +44,7 @@ def render():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the switch bank's schematic.")
-    parser.add_argument("--out", default=Path(__file__).with_suffix(".spice"), type=Path,
-                        help="file to write (default: the committed schematic beside this script)")
-    path = parser.parse_args(argv).out
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render())
-    print(f"schematic: {path}")
+    schematic.main(render, __file__, "Write the switch bank's schematic.", argv)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,9 @@
 
 import os
 import re
+import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -24,3 +26,22 @@ def run_ngspice(folder, deck, limit):
 @pytest.fixture(scope="session")
 def ngspice():
     return run_ngspice
+
+
+def run_signoff_extract(cell, limit):
+    """Extract one cell with signoff extract; return the path of its netlist."""
+    root = Path(__file__).resolve().parents[1]
+    path = root / "build" / "extracted" / f"{cell}.spice"
+    print(f"extracting {cell} with signoff extract")
+    signoff = shutil.which("signoff")
+    assert signoff, "signoff is not on PATH"
+    result = subprocess.run([signoff, "extract", "signoff/vga6.toml", cell], cwd=root,
+                            capture_output=True, text=True, timeout=limit)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert path.is_file(), f"signoff extract wrote no {path}"
+    return path
+
+
+@pytest.fixture(scope="session")
+def signoff_extract():
+    return run_signoff_extract

@@ -2,10 +2,7 @@
 
 import math
 import re
-import shutil
-import subprocess
 from collections import defaultdict
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -13,8 +10,6 @@ import pytest
 from luflad import extraction
 from luflad.layout import geometry, mosfet, mosfet_examples, rules
 
-ROOT = Path(__file__).resolve().parents[1]
-EXTRACTED = ROOT / "build" / "extracted" / "mosfet_examples.spice"
 RUN_LIMIT = 600
 
 
@@ -113,16 +108,8 @@ def test_largest_size_is_drawn():
 
 
 @pytest.fixture(scope="module")
-def extracted_examples():
-    # Extract the examples cell from its GDS
-    print("extracting mosfet_examples with signoff extract")
-    signoff = shutil.which("signoff")
-    assert signoff, "signoff is not on PATH"
-    result = subprocess.run([signoff, "extract", "signoff/vga6.toml", "mosfet_examples"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=RUN_LIMIT)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert EXTRACTED.is_file(), f"signoff extract wrote no {EXTRACTED}"
-    return extraction.read_netlist(EXTRACTED.read_text())
+def extracted_examples(signoff_extract):
+    return extraction.read_netlist(signoff_extract("mosfet_examples", RUN_LIMIT).read_text())
 
 
 def test_extracted_examples_match_the_table(extracted_examples):

@@ -3,7 +3,6 @@
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -14,7 +13,6 @@ from luflad.layout import geometry, r2r_ladder, resistor, rules
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "r2r_ladder_currents.sp"
 SCHEMATIC = ROOT / "cells" / "r2r_ladder.spice"
-EXTRACTED = ROOT / "build" / "extracted" / "r2r_ladder.spice"
 NAMES = ladder.LEGS + ["iterm", "iin"]
 LEG_PORTS = [f"LEG{bit}" for bit in range(ladder.BITS)] + ["TERM"]
 VX, VSTEP, TEMPERATURE = 0.6, 0.4, 27.0
@@ -25,16 +23,8 @@ RUN_LIMIT = 600
 
 
 @pytest.fixture(scope="module")
-def extracted():
-    # Extract the ladder from its GDS
-    print("extracting r2r_ladder with signoff extract")
-    signoff = shutil.which("signoff")
-    assert signoff, "signoff is not on PATH"
-    result = subprocess.run([signoff, "extract", "signoff/vga6.toml", "r2r_ladder"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=RUN_LIMIT)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert EXTRACTED.is_file(), f"signoff extract wrote no {EXTRACTED}"
-    return EXTRACTED
+def extracted(signoff_extract):
+    return signoff_extract("r2r_ladder", RUN_LIMIT)
 
 
 @pytest.fixture(scope="module")

@@ -128,7 +128,7 @@ FILE holds the evenly spaced (time, value) rows that ngspice's `wrdata` writes. 
 | `luflad/linearity.py`, `luflad/spectrum.py` | Linearity and THD reduction |
 | `luflad/ladder.py` | Reduction of the ladder's leg currents, and each leg's extracted wiring |
 | `luflad/extraction.py` | Reading of extracted netlists, and nodal analysis of their wire resistors |
-| `cells/` | SPICE schematics and the scripts that type them out |
+| `cells/` | SPICE schematics and the scripts that type them out, with their shared command line in `luflad/schematic.py` |
 | `benches/` | ngspice decks |
 | `signoff/` | Sign-off configuration, locked limits, pending list |
 | `tests/` | pytest, with the project's own inputs in `tests/cases` and fault patches in `tests/faults` |
