@@ -23,7 +23,7 @@ Findings
      - A voltage-mode ladder passes VIN and VCM (0.9 V) through its switches. At ss, -40 C, 1.62 V a 5/10 um transmission gate is about 200 kOhm at 0.9 V, so DNL fails.
      - high
      - Current-mode ladder with every switch at VX = 0.6 V.
-     - Not built yet: gain_step_dnl at ss, -40 C, 1.62 V (``vga6:spec:gain_step_dnl``) and the switchbank bench (``primitives:spec:switchbank_ron_spread``).
+     - ``target_switch_ron`` holds every gate of the drawn switch bank at VX to 50 ohm at all 30 points, and ``target_ladder_switch_dnl`` holds the extracted ladder and switch bank together to 0.05 LSB (figures in ``doc/runs.md``). Not built yet: gain_step_dnl at ss, -40 C, 1.62 V (``vga6:spec:gain_step_dnl``) and the switchbank primitive's bench (``primitives:spec:switchbank_ron_spread``).
    * - DR-2
      - Class-A output stages cannot source their peaks at -40 C (A0 42 uA, A1 76 uA with the 15 uA of DC in RF, A2 21 uA), so THD and the low-code DNL fail.
      - high
@@ -83,7 +83,7 @@ Findings
      - With power-down set at code 63 the legs stay on S, so VIN reaches VOUT through RIN, RF0, the ladder and RF.
      - medium
      - Gate the switch drivers with pd so that every leg leaves S in power-down, keeping the latched code. Check VOUT in power-down at code 63 with VIN at both extremes.
-     - Shown by ``make studies`` at R = 10 kOhm (``benches/studies/power_down_path.sp``: the extracted ladder with wire resistance, each R a parallel pair of kit units, switches as 0 V sources, amplifiers left out, tt, 27 C). VOUT open is 0.2855 x VIN, against the hand value 2/7 = 0.2857 (2/3 VIN behind 2R/3, then RF0 and the ladder, about 2R, onto RC = 2R). Into 10 kOhm to VCM it moves from 0.6589 V to 0.7316 V for VIN from 0.5 V to 1.3 V (73 mV, about 12 LSB), with 21.4 kOhm output resistance. Not built yet: issue 8 draws the gating in the switch bank and holds the current into S with PD high to 10 nA; the check of VOUT is ``luflad:block:vga6_layout``.
+     - Shown by ``make studies`` at R = 10 kOhm (``benches/studies/power_down_path.sp``: the extracted ladder with wire resistance, each R a parallel pair of kit units, switches as 0 V sources, amplifiers left out, tt, 27 C). VOUT open is 0.2855 x VIN, against the hand value 2/7 = 0.2857 (2/3 VIN behind 2R/3, then RF0 and the ladder, about 2R, onto RC = 2R). Into 10 kOhm to VCM it moves from 0.6589 V to 0.7316 V for VIN from 0.5 V to 1.3 V (73 mV, about 12 LSB), with 21.4 kOhm output resistance. The switch bank's drivers steer every leg to G while PD is high (``tests/test_switch_bank_logic.py``), and ``target_switch_pd_leakage`` holds the current into S with PD high at code 63 to 10 nA at all 30 points. Not built yet: the check of VOUT, ``luflad:block:vga6_layout``.
    * - DR-14
      - DNL and INL are normalised to the end-point LSB, which removes gain error. RF0 5% low makes VOUT 19.7 mV (3.2 LSB) low at code 63 and VIN = 1.3 V, and no row sees it.
      - medium
@@ -98,7 +98,7 @@ Findings
      - With R = 20 kOhm the lead capacitors sized for full compensation put signal poles at 4.8 MHz at S (11.1 kOhm, 3 pF) and 4.0 MHz at S0 (13.3 kOhm), inside the bandwidth. The path gives 1.98 MHz at 125 C and 1.57 MHz at the resistor-high crossing.
      - high
      - R = 10 kOhm as a parallel pair of 20 kOhm units, which doubles both poles and halves the unit mismatch. Gain-bandwidth of at least 14 MHz for A0 and A1, CF the smallest that gives the phase margin, both signal poles in the bandwidth budget. A1's 30 uA of DC into RF and RC enters the supply budget, and the switches widen to about 160 um to keep Ron/R.
-     - The ladder is built at R = 10 kOhm (38 units, wire resistance extracted) by this project's ladder part, and ``tests/test_r2r_ladder_extracted.py`` holds its leg currents to 0.05 LSB of DNL and INL. Not built yet: issue 8 carries the switches' on-resistance (50 ohm worst) and the capacitance at S, issue 9 the amplifiers' gain-bandwidth (14 MHz), phase margin and the schematic path study at two points, then ``vga6:spec:bandwidth``, ``vga6:spec:gain_peaking`` and ``luflad:corners:crossings``.
+     - The ladder is built at R = 10 kOhm (38 units, wire resistance extracted) by this project's ladder part, and ``tests/test_r2r_ladder_extracted.py`` holds its leg currents to 0.05 LSB of DNL and INL. The switch bank holds its on-resistance to 50 ohm at all 30 points (``target_switch_ron``), and its capacitance at S is printed by ``target_switch_s_capacitance``, several times the plan's figure (row S-1). Not built yet: issue 9 carries the amplifiers' gain-bandwidth (14 MHz), phase margin and the schematic path study at two points, then ``vga6:spec:bandwidth``, ``vga6:spec:gain_peaking`` and ``luflad:corners:crossings``.
    * - DR-17
      - A reset rebuilds the circuit, and the static bench needs about 67 of them. At 0.5 s each a static run takes 42 s and CI reaches 172 core-minutes. A reset of a 240-device deck with the kit's models was measured at 0.13 s.
      - high
