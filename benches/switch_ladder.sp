@@ -9,14 +9,14 @@
 
 * One LSB is 0.4 V / 10 kOhm / 64 = 0.625 uA. The default gmin of 1e-12 S
 * moves DNL by about 1.4e-4 LSB, so it is kept, but it adds about 65 pA to
-* the power-down current into S. KLU solves the extracted bank several
-* times faster than the default solver.
+* the power-down current into S. KLU solves the extracted bank faster than
+* the default solver.
 .options klu reltol=1e-5
 .save i(vs) i(vg)
 
 * Start every operating point with the legs at VX, where they stay at every
-* code. From all nodes at zero, about half of the points fell back to gmin
-* stepping and the run took twice as long.
+* code. From all nodes at zero, up to three in four points fell back to
+* gmin stepping, and a run took up to three times as long.
 .nodeset v(leg0)={vx} v(leg1)={vx} v(leg2)={vx} v(leg3)={vx} v(leg4)={vx} v(leg5)={vx} v(term)={vx}
 
 * Ladder into the bank, S and G held at VX

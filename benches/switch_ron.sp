@@ -27,7 +27,7 @@ vcode4 code4 0 0
 vcode5 code5 0 0
 vpd pd 0 0
 
-* KLU solves the extracted bank several times faster than the default solver
+* Solve with KLU, faster than the default solver on the extracted bank
 .options klu
 .save i(vleg0) i(vleg1) i(vleg2) i(vleg3) i(vleg4) i(vleg5) i(vterm)
 

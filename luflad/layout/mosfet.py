@@ -8,8 +8,9 @@ W), with the gate fingers upright across it. Contact columns alternate
 source, drain, source and so on from the left. Every column carries licons,
 li, mcons and a met1 strip. The sources are joined by a met1 bar below the
 diffusion, the drains by a met2 plate over the diffusion on via1s, and the
-gates by a poly bar above the diffusion, contacted up to a met1 bar. The
-body is not drawn: the caller places taps and, for a PMOS, the n-well.
+gates by a poly bar above the diffusion, contacted up to a met1 bar. A
+PMOS brings an n-well around its own diffusion. No body tap is drawn: the
+caller places the substrate and n-well taps.
 """
 
 import math
@@ -226,9 +227,10 @@ def _geometry(size):
            snap(contact_y + rules.LICON + rules.NPC_POLY_LICON_ENCLOSURE))
     gate_li = (snap(gate_contacts[0] - rules.LICON / 2 - rules.LI_ENCLOSURE), contact_y,
                snap(gate_contacts[-1] + rules.LICON / 2 + rules.LI_ENCLOSURE), contact_y + rules.LICON)
-    gate = (snap(gate_contacts[0] - rules.MCON / 2 - rules.MET1_MCON_ENCLOSURE), snap(contact_y - 0.03),
+    gate = (snap(gate_contacts[0] - rules.MCON / 2 - rules.MET1_MCON_ENCLOSURE),
+            snap(contact_y - rules.MET1_MCON_SIDE),
             snap(gate_contacts[-1] + rules.MCON / 2 + rules.MET1_MCON_ENCLOSURE),
-            snap(contact_y + rules.MCON + 0.03))
+            snap(contact_y + rules.MCON + rules.MET1_MCON_SIDE))
     if (gate[2] - gate[0]) * (gate[3] - gate[1]) < rules.MET1_MIN_AREA:
         grow = snap_up(rules.MET1_MIN_AREA / (gate[3] - gate[1]) - (gate[2] - gate[0])) / 2
         gate = (snap(gate[0] - grow), gate[1], snap_up(gate[2] + grow), gate[3])
@@ -238,8 +240,9 @@ def _geometry(size):
              width + rules.NWELL_PDIFF_ENCLOSURE)
     lvtn = (-rules.LVTN_GATE_ENCLOSURE, -rules.GATE_ENDCAP - rules.LVTN_GATE_ENCLOSURE,
             diff_x2 + rules.LVTN_GATE_ENCLOSURE, width + rules.GATE_ENDCAP + rules.LVTN_GATE_ENCLOSURE)
-    return {"columns": columns, "gates": gates, "licons": licons, "diffusion": (0.0, 0.0, diff_x2, width), "li": (li_low, li_high),
-            "strip": (strip_low, strip_high), "strip_half": strip_half, "vias": vias, "drain": drain,
+    return {"columns": columns, "gates": gates, "licons": licons, "diffusion": (0.0, 0.0, diff_x2, width),
+            "li": (li_low, li_high), "strip": (strip_low, strip_high), "strip_half": strip_half, "vias": vias,
+            "drain": drain,
             "source": source, "poly_bar": bar, "gate_contacts": gate_contacts, "npc": npc, "gate_li": gate_li,
             "gate": gate, "nwell": nwell, "lvtn": lvtn}
 
@@ -273,11 +276,6 @@ class Placed:
     diffusion: tuple
     outline: tuple
     transform: object
-
-    def point(self, x, y):
-        """A point of the device cell in the parent's coordinates."""
-        moved = self.transform * kdb.DPoint(x, y)
-        return (snap(moved.x), snap(moved.y))
 
 
 def place(canvas, device, x, y, rotation=0, mirror=False):

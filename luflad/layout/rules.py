@@ -77,6 +77,7 @@ LI_ENCLOSURE = 0.08
 MCON = 0.17
 MCON_SPACING = 0.19
 MET1_MCON_ENCLOSURE = 0.06
+MET1_MCON_SIDE = 0.03            # m1.4, on every side
 VIA1 = 0.15
 VIA1_ENCLOSURE = 0.085
 MET_WIDTH = 0.32               # wires on met1 and met2 in the generators
