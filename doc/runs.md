@@ -19,7 +19,7 @@ These are the CPU costs that the CI budget is planned from, and the figures of t
 
 The switch benches are the first that the sign-off simulates, and they take nearly all of its 2956 core-seconds (49 core-minutes, 25 minutes on 2 cores). By the single runs above they are about 2 core-minutes of `switch_ron`, 9.5 of `switch_ladder` at the 30 points and 22 of its 80 mismatch samples, and the rest is signoff's own work around each run. The plan's CI budget has no line for these benches. With the sign-off, the tests (about half a core-minute) and making `.venv`, CI now takes about 50 core-minutes, within the 100 core-minutes of the plan. The plan's table spends 94 of those on the block's own benches, which are not built yet, so these benches would put the finished plan about 45 core-minutes over. When the static bench exists, the switch benches' runs must be shortened, and the mismatch samples are the largest part.
 
-Without the `.nodeset` on the leg nodes, about half of the `switch_ladder` operating points fell back to gmin stepping. At tt, 27 C, 1.62 V that took 101 of 137 points, and the run cost 60 core-seconds rather than 19. A mismatch sample cost 45 core-seconds rather than 17. The levels moved by at most 2e-5 LSB.
+Without the `.nodeset` on the leg nodes, from none to 133 of the 137 operating points of a `switch_ladder` run fell back to gmin stepping, depending on the point (the first 21 points of a sign-off run that was stopped and made again). At tt, 27 C, 1.62 V it was 101, and the run cost 60 core-seconds rather than 19. A mismatch sample cost 45 core-seconds rather than 17. The levels moved by at most 2e-5 LSB.
 
 The model load is below the 5 to 6 s that the CI plan assumes for every ngspice process (an earlier record on the same kind of machine measured 5.2 s), so the plan's figure stays the budget. Without the one-thread setting, numpy's idle BLAS threads tripled the core-seconds of the linearity and THD tests (3.6 against 1.2).
 
