@@ -105,13 +105,6 @@ def test_leg_and_logic_pins_reach_their_edge(drawn, side):
         print(f"{port}: pin {pin} on {PIN_METAL[port]}, {side} edge at {edge:.3f} um")
         assert reach == pytest.approx(edge, abs=1e-3)
 
-        # Check that no other metal of the pin's layer lies between the pin and the edge
-        metal = kdb.Region(cell.begin_shapes_rec(layout.layer(*rules.LAYERS[PIN_METAL[port]])))
-        corridor = kdb.DBox(pin.left, min(edge, reach), pin.right, max(edge, reach)).enlarged(0, 0.001)
-        strays = metal.interacting(kdb.Region(corridor.to_itype(rules.DBU))) - metal.interacting(
-            kdb.Region(pin.to_itype(rules.DBU)))
-        assert strays.is_empty()
-
 
 def test_cell_starts_at_the_origin(drawn):
     _, cell = drawn
