@@ -5,6 +5,7 @@ import re
 from collections import defaultdict
 
 import klayout.db as kdb
+import numpy
 import pytest
 
 from luflad import extraction
@@ -105,6 +106,114 @@ def test_largest_size_is_drawn():
     size = mosfet.Size("nfet_01v8", 100.0, 0.15, 1)
     _, _, boxes = gates(size)
     assert boxes[0][3] - boxes[0][1] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("width, length, words", [
+    (1.0004, 0.15, "width 1.0004 um is off the 0.005 um grid"),
+    (1.0049, 0.15, "width 1.0049 um is off the 0.005 um grid"),
+    (1.0, 0.1504, "length 0.1504 um is off the 0.005 um grid"),
+    (numpy.float32(1.0004), 0.15, "width 1.0004 um is off the 0.005 um grid"),
+])
+def test_size_just_off_the_grid_is_refused(width, length, words):
+    size = mosfet.Size("nfet_01v8", width, length, 1)
+    with pytest.raises(ValueError, match=re.escape(f"nfet_01v8 {words}")) as error:
+        mosfet.draw(geometry.new_layout(), size)
+    print(f"{width}/{length}: {error.value}")
+
+    # Check the shares refuse it too
+    with pytest.raises(ValueError, match="off the"):
+        mosfet.diffusion_shares(size)
+
+
+@pytest.mark.parametrize("width, length, name", [
+    (1.005, 0.15, "nfet_01v8_w1p005_l0p15_f1"),
+    (1.0, 0.155, "nfet_01v8_w1_l0p155_f1"),
+])
+def test_size_on_the_next_grid_point_is_drawn(width, length, name):
+    size = mosfet.Size("nfet_01v8", width, length, 1)
+    _, device, boxes = gates(size)
+    print(f"{name}: channel {boxes[0]}, shares {mosfet.diffusion_shares(size)}")
+    assert device.cell.name == name
+    assert boxes[0][2] - boxes[0][0] == pytest.approx(length)
+    assert boxes[0][3] - boxes[0][1] == pytest.approx(width)
+
+
+def test_numpy_numbers_are_taken_as_python_ones():
+    plain = mosfet.Size("nfet_01v8", 1.0, 0.15, 2)
+    size = mosfet.Size("nfet_01v8", numpy.float32(1.0), numpy.float64(0.15), numpy.int64(2))
+    print(f"{size} against {plain}")
+    assert size == plain
+    assert (type(size.width), type(size.length), type(size.fingers)) == (float, float, int)
+
+    # Draw both into one layout and expect one cell
+    layout = geometry.new_layout()
+    assert mosfet.draw(layout, size).cell.cell_index() == mosfet.draw(layout, plain).cell.cell_index()
+    assert mosfet.diffusion_shares(size) == mosfet.diffusion_shares(plain)
+
+
+@pytest.mark.parametrize("kind, width, length", [
+    ("nfet_01v8", 1.005, 0.15),
+    ("nfet_01v8", 0.42, 0.15),
+    ("nfet_01v8", 99.995, 0.15),
+    ("pfet_01v8_lvt", 0.42, 0.35),
+])
+def test_float32_grid_value_is_its_grid_point(kind, width, length):
+    # float32(0.42) is 0.4199999869, which must not fall under difftap.2
+    size = mosfet.Size(kind, numpy.float32(width), numpy.float32(length), 1)
+    print(f"float32 {width}/{length} -> {size.width!r}/{size.length!r}")
+    assert size.width == width and size.length == length
+    assert mosfet.draw(geometry.new_layout(), size).cell.name == mosfet.cell_name(mosfet.Size(kind, width, length))
+
+
+@pytest.mark.parametrize("fingers", [numpy.float64(2.0), numpy.bool_(True), None, "2"])
+def test_fingers_that_are_not_whole_numbers_are_refused(fingers):
+    with pytest.raises(ValueError, match="fingers") as error:
+        mosfet.draw(geometry.new_layout(), mosfet.Size("nfet_01v8", 1.0, 0.15, fingers))
+    print(f"{fingers!r}: {error.value}")
+
+
+def placed_alone(x=0.0, y=0.0, **options):
+    layout = geometry.new_layout()
+    canvas = geometry.Canvas(layout, "top")
+    device = mosfet.draw(layout, mosfet.Size("nfet_01v8", 1.0, 0.15, 1))
+    return device, mosfet.place(canvas, device, x, y, **options)
+
+
+@pytest.mark.parametrize("rotation, diffusion", [
+    (0, (0.005, -0.005, 0.725, 0.995)),
+    (1, (-0.995, -0.005, 0.005, 0.715)),
+    (2, (-0.715, -1.005, 0.005, -0.005)),
+    (numpy.int64(3), (0.005, -0.725, 1.005, -0.005)),
+])
+def test_place_turns_by_quarter_turns(rotation, diffusion):
+    _, placed = placed_alone(0.005, -0.005, rotation=rotation)
+    print(f"rotation {rotation}: diffusion at {placed.diffusion}")
+    assert placed.diffusion == pytest.approx(diffusion)
+
+
+@pytest.mark.parametrize("x, y, words", [
+    (0.0013, 0.0, "placement x 0.0013 um is off the 0.005 um grid"),
+    (0.0049, 0.0, "placement x 0.0049 um is off the 0.005 um grid"),
+    (0.0, 0.0051, "placement y 0.0051 um is off the 0.005 um grid"),
+    (math.inf, 0.0, "placement x must be a finite number of um, got inf"),
+    (0.0, math.nan, "placement y must be a finite number of um, got nan"),
+    (0.0, -math.inf, "placement y must be a finite number of um, got -inf"),
+    (None, 0.0, "placement x must be a number of um, got None"),
+    ("0", 0.0, "placement x must be a number of um, got '0'"),
+    (0.0, False, "placement y must be a number of um, got False"),
+])
+def test_place_refuses_an_origin_off_the_grid(x, y, words):
+    with pytest.raises(ValueError, match=re.escape(words)) as error:
+        placed_alone(x, y)
+    print(f"({x}, {y}): {error.value}")
+
+
+@pytest.mark.parametrize("rotation", [1.5, 1.0, 4, -1, math.inf, math.nan, True, None, "1", numpy.float64(1.0)])
+def test_place_refuses_a_rotation_that_is_not_a_quarter_turn(rotation):
+    with pytest.raises(ValueError, match=re.escape(f"rotation must be a whole number of quarter turns from 0 to 3, "
+                                                   f"got {rotation!r}")) as error:
+        placed_alone(rotation=rotation)
+    print(f"rotation {rotation!r}: {error.value}")
 
 
 @pytest.fixture(scope="module")

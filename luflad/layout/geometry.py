@@ -1,17 +1,41 @@
 # Drawing helpers on klayout.db
 
+import math
+import numbers
+
 import klayout.db as kdb
 
 from luflad.layout import rules
 
+# Take a value within 10 pm of a grid point as that point, because a
+# float32 grid value is up to 4 pm off at 100 um.
+GRID_TOLERANCE = 1e-5           # um
+
+
+def on_grid(value):
+    """Whether a number of um lies on the manufacturing grid."""
+    steps = value / rules.GRID
+    return math.isfinite(steps) and abs(steps - round(steps)) * rules.GRID <= GRID_TOLERANCE
+
+
+def grid_um(name, value):
+    """Return a number of um on the grid as the float nearest its grid point, or refuse it by name."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name} must be a number of um, got {value!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be a finite number of um, got {value!s}")
+    if not on_grid(value):
+        raise ValueError(f"{name} {value!s} um is off the {rules.GRID} um grid")
+
+    # Divide whole steps, so that 1.005 comes back as the literal 1.005
+    return round(value / rules.GRID) / round(1 / rules.GRID)
+
 
 def to_dbu(value):
     """Convert um to database units, refusing points off the manufacturing grid."""
-    units = round(value / rules.DBU)
-    grid = round(rules.GRID / rules.DBU)
-    if units % grid:
-        raise ValueError(f"{value:.4f} um is off the {rules.GRID} um grid")
-    return units
+    if not on_grid(value):
+        raise ValueError(f"{value} um is off the {rules.GRID} um grid")
+    return round(value / rules.DBU)
 
 
 def snap(value):

@@ -13,13 +13,13 @@ PMOS brings an n-well around its own diffusion. No body tap is drawn: the
 caller places the substrate and n-well taps.
 """
 
-import math
+import numbers
 from dataclasses import dataclass
 
 import klayout.db as kdb
 
 from luflad.layout import rules
-from luflad.layout.geometry import snap, snap_up, to_dbu
+from luflad.layout.geometry import grid_um, on_grid, snap, snap_up, to_dbu
 
 KINDS = {
     "nfet_01v8": {"channel": "n", "lvt": False},
@@ -39,6 +39,15 @@ class Size:
     width: float
     length: float
     fingers: int = 1
+
+    def __post_init__(self):
+        # Hold numpy and other real numbers as Python ones, a float32 grid value as its grid point
+        for name in ("width", "length"):
+            value = getattr(self, name)
+            if isinstance(value, numbers.Real) and not isinstance(value, bool) and on_grid(value):
+                object.__setattr__(self, name, grid_um(name, value))
+        if isinstance(self.fingers, numbers.Integral) and not isinstance(self.fingers, bool):
+            object.__setattr__(self, "fingers", int(self.fingers))
 
     @property
     def total_width(self):
@@ -68,13 +77,9 @@ def check(size):
     if size.kind not in KINDS:
         raise ValueError(f"unknown device {size.kind!r}; known: {', '.join(KINDS)}")
     for name, value in (("width", size.width), ("length", size.length)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"{size.kind} {name} must be a number of um, got {value!r}")
-        try:
-            to_dbu(value)
-        except ValueError as error:
-            raise ValueError(f"{size.kind} {name} {value} um: {error}") from None
-    if isinstance(size.fingers, bool) or not isinstance(size.fingers, int) or not 1 <= size.fingers <= MAX_FINGERS:
+        grid_um(f"{size.kind} {name}", value)
+    if (isinstance(size.fingers, bool) or not isinstance(size.fingers, numbers.Integral)
+            or not 1 <= size.fingers <= MAX_FINGERS):
         raise ValueError(f"{size.kind} fingers must be a whole number from 1 to {MAX_FINGERS}, got {size.fingers!r}")
     if size.width < rules.TRANSISTOR_MIN_WIDTH - 1e-9:
         raise ValueError(f"{size.kind} finger width {size.width} um is below difftap.2 "
@@ -280,7 +285,10 @@ class Placed:
 
 def place(canvas, device, x, y, rotation=0, mirror=False):
     """Place a device cell at (x, y) with rotation in quarter turns and a mirror about the x axis."""
-    transform = kdb.DCplxTrans(1.0, 90.0 * rotation, mirror, x, y)
+    x, y = grid_um("placement x", x), grid_um("placement y", y)
+    if isinstance(rotation, bool) or not isinstance(rotation, numbers.Integral) or not 0 <= rotation <= 3:
+        raise ValueError(f"rotation must be a whole number of quarter turns from 0 to 3, got {rotation!r}")
+    transform = kdb.DCplxTrans(1.0, 90.0 * int(rotation), mirror, x, y)
     canvas.cell.insert(kdb.DCellInstArray(device.cell.cell_index(), transform))
 
     def moved(box):

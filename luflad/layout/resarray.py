@@ -1,9 +1,10 @@
 # Row of unit resistors
 
+import numbers
 from dataclasses import dataclass, field
 
 from luflad.layout import resistor, rules
-from luflad.layout.geometry import snap_up
+from luflad.layout.geometry import grid_um, snap_up
 
 DUMMY = "dummy"
 
@@ -22,6 +23,7 @@ class ResistorRow:
 
 
 def unit_pitch(spacing):
+    spacing = grid_um("unit spacing", spacing)
     if spacing < rules.POLY_SPACING:
         raise ValueError(f"unit spacing {spacing} um is below poly.2 ({rules.POLY_SPACING} um)")
     return rules.RESISTOR_WIDTH + spacing
@@ -33,16 +35,22 @@ def draw(canvas, unit_value, unit_count, order, dummies=True, spacing=0.56, x=0.
     order names each unit from left to right. With dummies, one more unit is
     drawn at each end of the row. The first unit's marker starts at (x, y).
     """
-    if isinstance(unit_count, bool) or not isinstance(unit_count, int) or unit_count < 1:
+    if isinstance(unit_count, bool) or not isinstance(unit_count, numbers.Integral) or unit_count < 1:
         raise ValueError(f"unit count must be a whole number of at least 1, got {unit_count!r}")
+    if isinstance(order, (str, bytes)) or not hasattr(order, "__iter__"):
+        raise ValueError(f"order must be a list of unit names, got {order!r}")
     order = list(order)
     if len(order) != unit_count:
         raise ValueError(f"order names {len(order)} units, the count is {unit_count}")
     if len(set(order)) != len(order) or DUMMY in order:
         raise ValueError("order must name each unit once, and not as 'dummy'")
 
+    # Check the value and the origin by name
+    if isinstance(unit_value, bool) or not isinstance(unit_value, numbers.Real):
+        raise ValueError(f"unit value must be a number of ohm, got {unit_value!r}")
     length = resistor.unit_length(unit_value)
     pitch = unit_pitch(spacing)
+    x, y = grid_um("row x", x), grid_um("row y", y)
     slots = ([DUMMY] if dummies else []) + order + ([DUMMY] if dummies else [])
     row = ResistorRow(length=length, pitch=pitch)
 

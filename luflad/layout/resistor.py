@@ -1,9 +1,15 @@
 # High-resistance poly unit
 
+import math
+import numbers
 from dataclasses import dataclass
 
 from luflad.layout import rules
-from luflad.layout.geometry import snap
+from luflad.layout.geometry import grid_um, snap
+
+# The kit's high_po models give no longest l, so a unit is held to the
+# MOSFET generator's 100 um layout bound (about 47.7 kohm).
+MAX_LENGTH = 100.0              # um
 
 
 def effective_width():
@@ -30,15 +36,21 @@ def unit_length(value):
     The length is the resistor marker's, which is what Magic extracts as l:
     the body between the contact heads plus 0.08 um at each end.
     """
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise TypeError(f"resistance must be a number, got {value!r}")
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise TypeError(f"unit value must be a number of ohm, got {value!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"unit value must be a finite number of ohm, got {value}")
     if not value > 0:
-        raise ValueError(f"resistance must be positive, got {value} ohm")
-    length = (value - end_resistance()) * effective_width() / rules.SHEET_RESISTANCE
+        raise ValueError(f"unit value must be positive, got {value} ohm")
+    length = (float(value) - end_resistance()) * effective_width() / rules.SHEET_RESISTANCE
     length -= rules.LENGTH_OFFSET
     if length < rules.RESISTOR_MIN_LENGTH:
         shortest = resistance(rules.RESISTOR_MIN_LENGTH)
-        raise ValueError(f"{value} ohm is below the shortest unit ({shortest:.0f} ohm)")
+        raise ValueError(f"unit value {value} ohm is below the shortest unit ({shortest:.0f} ohm)")
+    if snap(length) > MAX_LENGTH:
+        longest = resistance(MAX_LENGTH)
+        raise ValueError(f"unit value {value:g} ohm needs a unit {length:g} um long, past the longest "
+                         f"({MAX_LENGTH:g} um, {longest:.0f} ohm)")
     return snap(length)
 
 
@@ -80,8 +92,11 @@ def draw(canvas, x, y, length):
     Implants (rpm, psdm, npc) are left to the caller, which covers a whole
     row with one shape of each.
     """
+    grid_um("unit length", length)
     if length < rules.RESISTOR_MIN_LENGTH:
         raise ValueError(f"unit length {length} um is below {rules.RESISTOR_MIN_LENGTH} um")
+    if length > MAX_LENGTH:
+        raise ValueError(f"unit length {length} um is past the longest unit ({MAX_LENGTH:g} um)")
     half = rules.RESISTOR_WIDTH / 2
     terminal = rules.RESISTOR_TERMINAL
     poly = canvas.box("poly", x - half, y - terminal, x + half, y + length + terminal)
