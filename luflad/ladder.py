@@ -80,7 +80,7 @@ def linearity(currents):
     DNL[n] is the step from code n - 1 to n, so DNL[0] is 0; INL[n] is the
     level's distance from the line through codes 0 and 63.
     """
-    result = from_levels(levels(currents))
+    result = from_levels(levels(currents), BITS)
     return list(result.dnl), list(result.inl)
 
 

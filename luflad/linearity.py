@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import numbers
 import sys
 from dataclasses import dataclass
 
@@ -40,13 +41,10 @@ def worst(values):
     return max(values, key=abs)
 
 
-def _bits(length, offset, what):
-    """Bits n for which length = 2^n - offset, with n at least 2."""
-    bits = round(math.log2(length + offset)) if length + offset > 0 else 0
-    if bits < 2 or 2 ** bits - offset != length:
-        shape = "2^n" if offset == 0 else f"2^n - {offset}"
-        raise ValueError(f"{length} {what} is not {shape} for any n of 2 or more")
-    return bits
+def _check_bits(bits):
+    if isinstance(bits, bool) or not isinstance(bits, numbers.Integral) or bits < 2:
+        raise ValueError(f"bits {bits!r} must be a whole number of 2 or more")
+    return int(bits)
 
 
 def _running_sum(dnl):
@@ -63,19 +61,22 @@ def _finite(figures, what):
         raise ValueError(f"the {what} are too large to reduce in floating point")
 
 
-def from_levels(levels, ideal_zero=None, ideal_step=None):
-    """DNL, INL, offset and gain error of one level for each code.
+def from_levels(levels, bits, ideal_zero=None, ideal_step=None):
+    """DNL, INL, offset and gain error of one level for each of the 2^bits codes.
 
-    LSB_avg is the end-point step (level[full scale] - level[0]) / (2^n - 1),
+    LSB_avg is the end-point step (level[full scale] - level[0]) / (2^bits - 1),
     and may be negative for a falling transfer. DNL[n] is the step from code
     n - 1 to n in LSB_avg, less 1, and INL is its running sum. With the ideal
     transfer ideal_zero + code x ideal_step, offset_lsb is level[0]'s error
     and gain_error_lsb the end-point span's error, both in ideal steps. A
     step that runs against LSB_avg is listed in non_monotonic by its code.
     """
+    bits = _check_bits(bits)
     levels = finite_numbers(levels, "levels", "level")
-    bits = _bits(len(levels), 0, "levels")
-    full_scale = len(levels) - 1
+    full_scale = 2 ** bits - 1
+    if len(levels) != full_scale + 1:
+        raise ValueError(f"{bits} bits need {full_scale + 1} levels, of codes 0 to {full_scale}, "
+                         f"got {len(levels)}")
 
     # Take the end-point step
     lsb = (levels[full_scale] - levels[0]) / full_scale
@@ -124,6 +125,7 @@ def sine_probabilities(bits, amplitude):
     one-based n = k + 1. The peak must reach the outer transitions at
     +/-(2^(n-1) - 1) LSB.
     """
+    bits = _check_bits(bits)
     amplitude = finite_number(amplitude, "amplitude")
     reach = 2 ** (bits - 1) - 1
     if amplitude < reach:
@@ -134,8 +136,8 @@ def sine_probabilities(bits, amplitude):
             for code in range(1, 2 ** bits - 1)]
 
 
-def from_histogram(counts, sine_amplitude=None):
-    """DNL and INL from the hits of codes 1 to 2^n - 2, by code density.
+def from_histogram(counts, bits, sine_amplitude=None):
+    """DNL and INL from the hits of codes 1 to 2^bits - 2, by code density.
 
     Each count over its code's ideal share measures the code's width. For a
     ramp every share is equal, so DNL[i] is the count over the mean count,
@@ -147,8 +149,11 @@ def from_histogram(counts, sine_amplitude=None):
     error near the ends only to first order, because the density is steep
     there.
     """
+    bits = _check_bits(bits)
     counts = _counts(counts)
-    bits = _bits(len(counts), 2, "counts")
+    if len(counts) != 2 ** bits - 2:
+        raise ValueError(f"{bits} bits need {2 ** bits - 2} counts, of codes 1 to {2 ** bits - 2}, "
+                         f"got {len(counts)}")
     total = sum(counts)
     if total == 0:
         raise ValueError("every count is zero")
@@ -209,10 +214,12 @@ def main(arguments=None):
     shapes = parser.add_subparsers(dest="shape", required=True)
     levels = shapes.add_parser("levels", help="a file of (code, level), codes 0 to 2^n - 1")
     levels.add_argument("file")
+    levels.add_argument("--bits", type=int, required=True, help="resolution n of the transfer")
     levels.add_argument("--ideal-zero", type=float)
     levels.add_argument("--ideal-step", type=float)
     histogram = shapes.add_parser("histogram", help="a file of (code, hits), codes 1 to 2^n - 2")
     histogram.add_argument("file")
+    histogram.add_argument("--bits", type=int, required=True, help="resolution n of the converter")
     histogram.add_argument("--sine-amplitude", type=float, help="peak of a centred sine, in LSB")
     options = parser.parse_args(arguments)
 
@@ -225,14 +232,14 @@ def main(arguments=None):
             values, codes = read_columns(text, "level")
             if codes != list(range(len(codes))):
                 raise ValueError("level codes must run from 0 without a gap")
-            result = from_levels(values, options.ideal_zero, options.ideal_step)
+            result = from_levels(values, options.bits, options.ideal_zero, options.ideal_step)
 
         # Reduce hits
         else:
             values, codes = read_columns(text, "count")
             if codes != list(range(1, len(codes) + 1)):
                 raise ValueError("histogram codes must run from 1 without a gap")
-            result = from_histogram(values, options.sine_amplitude)
+            result = from_histogram(values, options.bits, options.sine_amplitude)
     except (OSError, ValueError) as error:
         print(f"linearity: {options.file}: {error}", file=sys.stderr)
         return 1

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +11,8 @@ from luflad.inputs import finite_numbers, read_pairs
 from luflad.linearity import from_levels, read_columns, worst
 
 GATES = 13
-CODES = 64
+BITS = 6
+CODES = 2 ** BITS
 LEAKAGE_CASES = 4
 
 # Files that each bench writes: key, then file name, row count and what a row holds
@@ -21,6 +23,23 @@ FILES = {
                "leakage": ("leakage.txt", LEAKAGE_CASES, "power-down current"),
                "admittance": ("admittance.txt", None, None)},
 }
+
+
+# One number as wrdata writes it with numdgt=15, so that a row cut inside a
+# number is told from a complete one
+WRDATA_NUMBER = re.compile(r"-?[0-9]\.[0-9]{15}e[+-][0-9]{2,3}")
+
+
+def check_complete(text):
+    """Refuse a file whose rows are not all complete as wrdata writes them."""
+    lines = text.splitlines()
+    for number, line in enumerate(lines, start=1):
+        fields = line.split("#", 1)[0].split()
+        if fields and not all(WRDATA_NUMBER.fullmatch(field) for field in fields):
+            raise ValueError(f"line {number}: {line.strip()!r} is not a complete row of two numbers "
+                             f"with 15 decimals, as the bench writes them")
+    if text and not text.endswith("\n"):
+        raise ValueError(f"line {len(lines)}: the file is cut, as its last line has no line end")
 
 
 def indexed_values(text, count, what):
@@ -51,7 +70,7 @@ def polarities(high, low):
         currents = finite_numbers(currents, f"{name} currents", "current")
         if len(currents) != CODES:
             raise ValueError(f"need {CODES} {name} currents, got {len(currents)}")
-        result = from_levels(currents)
+        result = from_levels(currents, BITS)
         if result.lsb * sense <= 0:
             raise ValueError(f"the {name} currents {'fall' if sense > 0 else 'rise'} from code 0 to "
                              f"{CODES - 1}, against the side of VX they were taken at")
@@ -103,6 +122,7 @@ def reduce(folder, bench):
             raise ValueError(f"{name} is missing")
         try:
             text = path.read_text()
+            check_complete(text)
             values[key] = read_admittance(text) if count is None else indexed_values(text, count, what)
         except ValueError as error:
             raise ValueError(f"{name}: {error}") from None

@@ -32,7 +32,7 @@ def example_counts():
 # -1/16, +1/16, +1/16 and -1/16 LSB. The running sum gives INL[1] = -0.125,
 # INL[2] = 0, INL[3] = -0.0625, INL[4] = 0, INL[5] = +0.0625 and INL[6] = 0.
 def test_worked_example_ideal_count_and_dnl():
-    result = linearity.from_histogram(example_counts())
+    result = linearity.from_histogram(example_counts(), 3)
     print(f"ideal count {result.lsb}, DNL {result.dnl}")
     assert result.bits == 3
     assert result.lsb == 16
@@ -42,7 +42,7 @@ def test_worked_example_ideal_count_and_dnl():
 
 
 def test_worked_example_inl_by_running_sum():
-    result = linearity.from_histogram(example_counts())
+    result = linearity.from_histogram(example_counts(), 3)
     print(f"INL {result.inl}")
     assert result.inl == (0.0, -0.125, 0.0, -0.0625, 0.0, 0.0625, 0.0, 0.0)
     assert result.inl[2] == 0
@@ -52,13 +52,13 @@ def test_worked_example_inl_by_running_sum():
                    "but its own running sum DNL[1] + DNL[2] + DNL[3] = -0.125 + 0.125 - 0.0625 "
                    "gives -0.0625 LSB (signoff/pending, luflad:linearity:histogram_example)")
 def test_worked_example_inl_3_as_printed():
-    result = linearity.from_histogram(example_counts())
+    result = linearity.from_histogram(example_counts(), 3)
     print(f"INL[3] = {result.inl[3]} LSB against the printed 0.0625 LSB")
     assert result.inl[3] == 0.0625
 
 
 def test_worked_example_worst_figures():
-    result = linearity.from_histogram(example_counts())
+    result = linearity.from_histogram(example_counts(), 3)
     assert result.worst_dnl == -0.125
     assert result.worst_inl == -0.125
     assert result.missing == ()
@@ -85,7 +85,7 @@ def expected_inl(code):
 
 
 def test_synthetic_transfer_recovers_step_errors():
-    result = linearity.from_levels(synthetic_levels(), ideal_zero=0.0, ideal_step=IDEAL_STEP)
+    result = linearity.from_levels(synthetic_levels(), 6, ideal_zero=0.0, ideal_step=IDEAL_STEP)
     print(f"worst DNL {result.worst_dnl:+.6f}, worst INL {result.worst_inl:+.6f}, "
           f"offset {result.offset_lsb:+.6f}, gain error {result.gain_error_lsb:+.6f} LSB")
     assert result.bits == 6
@@ -100,8 +100,8 @@ def test_synthetic_transfer_recovers_step_errors():
 
 
 def test_falling_transfer_has_the_same_dnl():
-    rising = linearity.from_levels(synthetic_levels())
-    falling = linearity.from_levels([-level for level in synthetic_levels()])
+    rising = linearity.from_levels(synthetic_levels(), 6)
+    falling = linearity.from_levels([-level for level in synthetic_levels()], 6)
     assert falling.lsb == pytest.approx(-rising.lsb)
     assert falling.dnl == pytest.approx(rising.dnl, abs=1e-12)
     assert falling.inl == pytest.approx(rising.inl, abs=1e-12)
@@ -111,13 +111,13 @@ def test_falling_transfer_has_the_same_dnl():
 def test_falling_transfer_names_a_rising_step():
     levels = [-float(code) for code in range(64)]
     levels[40:] = [level + 1.5 for level in levels[40:]]
-    result = linearity.from_levels(levels)
+    result = linearity.from_levels(levels, 6)
     print(f"falling transfer with a rising step into code 40: non-monotonic codes {result.non_monotonic}")
     assert result.non_monotonic == (40,)
 
 
 def test_no_ideal_gives_no_offset_or_gain():
-    result = linearity.from_levels(synthetic_levels())
+    result = linearity.from_levels(synthetic_levels(), 6)
     assert result.offset_lsb is None and result.gain_error_lsb is None
 
 
@@ -138,7 +138,7 @@ def test_ramp_through_known_quantizer():
     transitions = known_transitions()
     ramp = numpy.arange(-1.0, 65.0, 1 / 20000)
     hits = numpy.bincount(quantize(ramp, transitions), minlength=64)
-    result = linearity.from_histogram(hits[1:63])
+    result = linearity.from_histogram(hits[1:63], 6)
 
     # Expected from the transitions
     widths = numpy.diff(transitions)
@@ -166,8 +166,8 @@ def sine_hits(transitions, samples=2 ** 20, periods=4099):
 
 def test_sine_through_ideal_quantizer_reads_flat():
     hits = sine_hits(numpy.arange(1, 64, dtype=float))
-    flat = linearity.from_histogram(hits[1:63], sine_amplitude=SINE_PEAK)
-    ramp = linearity.from_histogram(hits[1:63])
+    flat = linearity.from_histogram(hits[1:63], 6, sine_amplitude=SINE_PEAK)
+    ramp = linearity.from_histogram(hits[1:63], 6)
     print(f"sine shape: worst DNL {flat.worst_dnl:+.2e} LSB; read as a ramp: {ramp.worst_dnl:+.3f} LSB")
     assert abs(flat.worst_dnl) <= RECOVERY
     assert abs(flat.worst_inl) <= RECOVERY
@@ -178,7 +178,7 @@ def test_sine_recovers_widths_near_mid_scale():
     transitions = numpy.arange(1, 64, dtype=float)
     transitions[30] += 0.1
     transitions[33] -= 0.15
-    result = linearity.from_histogram(sine_hits(transitions)[1:63], sine_amplitude=SINE_PEAK)
+    result = linearity.from_histogram(sine_hits(transitions)[1:63], 6, sine_amplitude=SINE_PEAK)
     print(f"DNL[30] {result.dnl[30]:+.5f}, DNL[31] {result.dnl[31]:+.5f}, "
           f"DNL[33] {result.dnl[33]:+.5f}, DNL[34] {result.dnl[34]:+.5f} LSB")
     assert result.dnl[30] == pytest.approx(0.1, abs=RECOVERY)
@@ -194,7 +194,7 @@ def test_sine_recovers_widths_near_mid_scale():
 def test_sine_reads_outer_widths_to_first_order():
     transitions = numpy.arange(1, 64, dtype=float)
     transitions[1] += 0.1
-    result = linearity.from_histogram(sine_hits(transitions)[1:63], sine_amplitude=SINE_PEAK)
+    result = linearity.from_histogram(sine_hits(transitions)[1:63], 6, sine_amplitude=SINE_PEAK)
 
     # Expected share ratios from the arcsine
     def share(low, high):
@@ -239,7 +239,7 @@ def test_worst_dnl_and_inl_in_both_orders(first, second, expected):
     levels = [0.0]
     for code in range(1, 64):
         levels.append(levels[-1] + 1 + errors.get(code, 0.0))
-    result = linearity.from_levels(levels)
+    result = linearity.from_levels(levels, 6)
     print(f"errors {first:+}, {second:+}: worst DNL {result.worst_dnl:+.3f}, INL {result.worst_inl:+.3f}")
     assert result.worst_dnl == pytest.approx(expected)
     assert result.worst_inl == pytest.approx(expected)
@@ -254,7 +254,7 @@ def test_worst_dnl_at_an_end_step_of_levels(code):
     for other in (20, 30, 40):
         steps[other] = 0.9
     levels = [sum(steps[1:level + 1]) for level in range(64)]
-    result = linearity.from_levels(levels)
+    result = linearity.from_levels(levels, 6)
     print(f"long step into code {code}: worst DNL {result.worst_dnl:+.4f} LSB")
     assert result.worst_dnl == pytest.approx(0.3)
     assert result.worst_dnl == result.dnl[code]
@@ -264,7 +264,7 @@ def test_worst_dnl_at_an_end_step_of_levels(code):
 def test_worst_dnl_at_an_end_code_of_a_histogram(code):
     counts = [16] * 62
     counts[code - 1] = 10
-    result = linearity.from_histogram(counts)
+    result = linearity.from_histogram(counts, 6)
     print(f"short code {code}: worst DNL {result.worst_dnl:+.4f} LSB")
     assert result.worst_dnl == result.dnl[code]
     assert result.worst_dnl < -0.3
@@ -285,7 +285,7 @@ def test_worst_dnl_at_an_end_code_of_a_histogram(code):
     ([24, 16, 4, 16, 20, 16], "worst_inl", 0.5),
 ])
 def test_worst_of_a_histogram_in_both_orders(counts, figure, expected):
-    result = linearity.from_histogram(counts)
+    result = linearity.from_histogram(counts, 3)
     print(f"hits {counts}: DNL {result.dnl[1:7]}, INL {result.inl[1:7]}")
     assert getattr(result, figure) == pytest.approx(expected)
 
@@ -319,7 +319,7 @@ def test_worst_refuses_bad_values(values, message):
 def test_step_just_past_flat_is_reported_non_monotonic(step, reported):
     levels = [float(code) for code in range(64)]
     levels[33:] = [level - 1 + step for level in levels[33:]]
-    result = linearity.from_levels(levels)
+    result = linearity.from_levels(levels, 6)
     print(f"step into code 33 of {step:+} V: non-monotonic codes {result.non_monotonic}")
     assert result.non_monotonic == ((33,) if reported else ())
 
@@ -327,7 +327,7 @@ def test_step_just_past_flat_is_reported_non_monotonic(step, reported):
 @pytest.mark.parametrize("count, missing", [(0, (3,)), (1, ())])
 def test_empty_code_is_reported_missing(count, missing):
     counts = [16, 16, count, 16, 16, 16]
-    result = linearity.from_histogram(counts)
+    result = linearity.from_histogram(counts, 3)
     assert result.missing == missing
     if missing:
         assert result.dnl[3] == -1
@@ -343,9 +343,9 @@ def test_empty_code_is_reported_missing(count, missing):
     ([0.0, 1.0, float("nan"), 3.0], "not a finite number"),
     ([0.0, 1.0, 2.0, float("inf")], "not a finite number"),
     ([0.0, True, 2.0, 3.0], "not a finite number"),
-    ([0.0, 1.0], "is not 2\\^n for any n of 2 or more"),
-    (list(range(63)), "63 levels is not 2\\^n"),
-    (list(range(65)), "65 levels is not 2\\^n"),
+    ([0.0, 1.0], "2 bits need 4 levels, of codes 0 to 3, got 2"),
+    (list(range(8)), "2 bits need 4 levels, of codes 0 to 3, got 8"),
+    (list(range(3)), "2 bits need 4 levels, of codes 0 to 3, got 3"),
     ([1.0, 2.0, 0.0, 1.0], "end levels are equal"),
     ({0: 0.5, 1: 1.5, 2: 2.75, 3: 3.5}, "must be a sequence"),
     ({0.5, 1.5, 2.75, 3.5}, "must be a sequence"),
@@ -355,7 +355,59 @@ def test_empty_code_is_reported_missing(count, missing):
 ])
 def test_bad_levels_are_refused(levels, message):
     with pytest.raises(ValueError, match=message):
-        linearity.from_levels(levels)
+        linearity.from_levels(levels, 2)
+
+
+# Stated resolution
+@pytest.mark.parametrize("count, accepted", [(63, False), (64, True), (65, False)])
+def test_levels_must_match_six_bits(count, accepted):
+    levels = [float(code) for code in range(count)]
+    if accepted:
+        result = linearity.from_levels(levels, 6)
+        print(f"{count} levels of 6 bits: lsb {result.lsb}")
+        assert result.bits == 6 and len(result.dnl) == 64
+    else:
+        with pytest.raises(ValueError, match=f"6 bits need 64 levels, of codes 0 to 63, got {count}$"):
+            linearity.from_levels(levels, 6)
+
+
+@pytest.mark.parametrize("count, accepted", [(61, False), (62, True), (63, False)])
+def test_counts_must_match_six_bits(count, accepted):
+    if accepted:
+        result = linearity.from_histogram([16] * count, 6)
+        print(f"{count} counts of 6 bits: lsb {result.lsb}")
+        assert result.bits == 6 and len(result.dnl) == 64
+    else:
+        with pytest.raises(ValueError, match=f"6 bits need 62 counts, of codes 1 to 62, got {count}$"):
+            linearity.from_histogram([16] * count, 6)
+
+
+def test_half_a_transfer_is_not_read_as_fewer_bits():
+    print("32 levels and 30 counts, each stated as 6 bits")
+    levels = synthetic_levels()[:32]
+    with pytest.raises(ValueError, match="6 bits need 64 levels, of codes 0 to 63, got 32"):
+        linearity.from_levels(levels, 6)
+    with pytest.raises(ValueError, match="6 bits need 62 counts, of codes 1 to 62, got 30"):
+        linearity.from_histogram([16] * 30, 6)
+
+
+def test_fewest_bits_and_integer_types_are_accepted():
+    print("2 bits as int, 6 bits as numpy.int64")
+    assert linearity.from_levels([0.0, 1.0, 2.0, 3.0], 2).bits == 2
+    assert linearity.from_histogram([16, 16], 2).bits == 2
+    assert linearity.from_levels(list(range(64)), numpy.int64(6)).bits == 6
+
+
+@pytest.mark.parametrize("bits", [1, 0, -6, True, False, 6.5, 6.0, "6", None, numpy.float64(6)],
+                         ids=["1", "0", "-6", "True", "False", "6.5", "6.0", "text", "None", "float64"])
+def test_bad_bits_are_refused(bits):
+    print(f"bits {bits!r}")
+    with pytest.raises(ValueError, match="bits .* must be a whole number of 2 or more"):
+        linearity.from_levels(list(range(64)), bits)
+    with pytest.raises(ValueError, match="bits .* must be a whole number of 2 or more"):
+        linearity.from_histogram([16] * 62, bits)
+    with pytest.raises(ValueError, match="bits .* must be a whole number of 2 or more"):
+        linearity.sine_probabilities(bits, 33.0)
 
 
 @pytest.mark.parametrize("ideal, message", [
@@ -366,7 +418,7 @@ def test_bad_levels_are_refused(levels, message):
 ])
 def test_bad_ideal_is_refused(ideal, message):
     with pytest.raises(ValueError, match=message):
-        linearity.from_levels([0.0, 1.0, 2.0, 3.0], **ideal)
+        linearity.from_levels([0.0, 1.0, 2.0, 3.0], 2, **ideal)
 
 
 @pytest.mark.parametrize("counts, message", [
@@ -377,26 +429,27 @@ def test_bad_ideal_is_refused(ideal, message):
     ([16, 16, -1, 16, 16, 16], "count -1 is negative"),
     ([16, 16, 14.5, 16, 16, 16], "not a whole number"),
     ([0, 0, 0, 0, 0, 0], "every count is zero"),
-    ([16, 16, 16, 16, 16], "5 counts is not 2\\^n - 2"),
-    ([16] * 7, "7 counts is not 2\\^n - 2"),
-    ([16] * 64, "64 counts is not 2\\^n - 2"),
+    ([16, 16, 16, 16, 16], "3 bits need 6 counts, of codes 1 to 6, got 5"),
+    ([16] * 7, "3 bits need 6 counts, of codes 1 to 6, got 7"),
+    ([16] * 8, "3 bits need 6 counts, of codes 1 to 6, got 8"),
     ([1e308] * 6, "too large to reduce"),
     (numpy.array([True] * 6), "not a finite number"),
 ])
 def test_bad_counts_are_refused(counts, message):
     with pytest.raises(ValueError, match=message):
-        linearity.from_histogram(counts)
+        linearity.from_histogram(counts, 3)
 
 
 @pytest.mark.parametrize("amplitude", [float("nan"), "33", 0.0, -33.0])
 def test_bad_sine_amplitude_is_refused(amplitude):
     with pytest.raises(ValueError):
-        linearity.from_histogram([16] * 62, sine_amplitude=amplitude)
+        linearity.from_histogram([16] * 62, 6, sine_amplitude=amplitude)
 
 
 # Command line
 def test_command_line_prints_figures(capsys):
-    assert linearity.main(["levels", str(LEVELS), "--ideal-zero", "0", "--ideal-step", "1"]) == 0
+    arguments = ["levels", str(LEVELS), "--bits", "2", "--ideal-zero", "0", "--ideal-step", "1"]
+    assert linearity.main(arguments) == 0
     output = capsys.readouterr().out
     print(output)
     figures = ladder.read_figures(output, ["dnl_lsb", "inl_lsb", "lsb", "offset_lsb", "gain_error_lsb",
@@ -408,14 +461,15 @@ def test_command_line_prints_figures(capsys):
 def test_command_line_sorts_rows_by_code(tmp_path, capsys):
     source = tmp_path / "levels.txt"
     source.write_text("2 2.75\n0 0.5\n3 3.5\n1 1.5\n")
-    assert linearity.main(["levels", str(source)]) == 0
+    assert linearity.main(["levels", str(source), "--bits", "2"]) == 0
     figures = ladder.read_figures(capsys.readouterr().out, ["dnl_lsb", "inl_lsb"])
     assert figures == {"dnl_lsb": 0.25, "inl_lsb": 0.25}
 
 
 def test_command_line_reads_a_histogram():
     print("running python -m luflad.linearity histogram on the worked example")
-    result = subprocess.run([sys.executable, "-m", "luflad.linearity", "histogram", str(EXAMPLE)],
+    result = subprocess.run([sys.executable, "-m", "luflad.linearity", "histogram", str(EXAMPLE),
+                             "--bits", "3"],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     figures = ladder.read_figures(result.stdout, ["dnl_lsb", "inl_lsb", "lsb", "missing_codes"])
@@ -425,14 +479,14 @@ def test_command_line_reads_a_histogram():
 def test_command_line_names_a_non_monotonic_step(tmp_path, capsys):
     source = tmp_path / "levels.txt"
     source.write_text("0 0.0\n1 1.0\n2 0.9\n3 3.0\n")
-    assert linearity.main(["levels", str(source)]) == 0
+    assert linearity.main(["levels", str(source), "--bits", "2"]) == 0
     captured = capsys.readouterr()
     assert "non_monotonic_steps = 1" in captured.out
     assert "step into code 2 runs against the transfer" in captured.err
 
 
 @pytest.mark.parametrize("shape, text, message", [
-    ("levels", "0 0.0\n1 1.0\n2 2.0\n", "3 levels is not 2\\^n"),
+    ("levels", "0 0.0\n1 1.0\n2 2.0\n", "2 bits need 4 levels, of codes 0 to 3, got 3"),
     ("levels", "0 0.0\n1 1.0\n2 two\n3 3.0\n", "line 3: .* is not two numbers"),
     ("levels", "0 0.0\n1 1.0 5\n2 2.0\n3 3.0\n", "line 2: need a code and a level"),
     ("levels", "0 0.0\n1 1.0\n1 2.0\n3 3.0\n", "line 3: code 1 is given twice"),
@@ -448,12 +502,67 @@ def test_command_line_names_a_non_monotonic_step(tmp_path, capsys):
 def test_command_line_refuses_a_garbled_file(tmp_path, capsys, shape, text, message):
     source = tmp_path / "input.txt"
     source.write_text(text)
-    assert linearity.main([shape, str(source)]) == 1
+    assert linearity.main([shape, str(source), "--bits", "2"]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert re.search(message, captured.err), captured.err
 
 
+def write_columns(path, first, values):
+    path.write_text("".join(f"{code} {value:.9g}\n" for code, value in enumerate(values, start=first)))
+
+
+@pytest.mark.parametrize("rows, status", [(32, 1), (64, 0)])
+def test_command_line_refuses_half_a_six_bit_file(tmp_path, capsys, rows, status):
+    # Keep the first rows of a 64-level file
+    source = tmp_path / "levels.txt"
+    write_columns(source, 0, synthetic_levels())
+    source.write_text("".join(source.read_text().splitlines(keepends=True)[:rows]))
+    assert linearity.main(["levels", str(source), "--bits", "6"]) == status
+    captured = capsys.readouterr()
+    print(f"{rows} rows with --bits 6: exit {status}, {captured.err.strip()}")
+    if status:
+        assert captured.out == ""
+        assert "6 bits need 64 levels, of codes 0 to 63, got 32" in captured.err
+    else:
+        assert "dnl_lsb = " in captured.out
+
+
+@pytest.mark.parametrize("rows, status", [(30, 1), (62, 0)])
+def test_command_line_refuses_a_short_six_bit_histogram(tmp_path, capsys, rows, status):
+    source = tmp_path / "hits.txt"
+    write_columns(source, 1, [16] * rows)
+    assert linearity.main(["histogram", str(source), "--bits", "6"]) == status
+    captured = capsys.readouterr()
+    print(f"{rows} rows with --bits 6: exit {status}, {captured.err.strip()}")
+    if status:
+        assert captured.out == ""
+        assert "6 bits need 62 counts, of codes 1 to 62, got 30" in captured.err
+    else:
+        assert "missing_codes = 0" in captured.out
+
+
+@pytest.mark.parametrize("shape, source", [("levels", LEVELS), ("histogram", EXAMPLE)])
+def test_command_line_needs_the_bits(capsys, shape, source):
+    print(f"{shape} without --bits")
+    with pytest.raises(SystemExit) as exit_status:
+        linearity.main([shape, str(source)])
+    assert exit_status.value.code == 2
+    assert "--bits" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("bits, status", [("1", 1), ("0", 1), ("6.5", 2), ("six", 2)])
+def test_command_line_refuses_bad_bits(capsys, bits, status):
+    print(f"--bits {bits}, expecting exit {status}")
+    if status == 2:
+        with pytest.raises(SystemExit) as exit_status:
+            linearity.main(["levels", str(LEVELS), "--bits", bits])
+        assert exit_status.value.code == 2
+    else:
+        assert linearity.main(["levels", str(LEVELS), "--bits", bits]) == 1
+        assert "must be a whole number of 2 or more" in capsys.readouterr().err
+
+
 def test_command_line_refuses_a_missing_file(tmp_path, capsys):
-    assert linearity.main(["levels", str(tmp_path / "absent.txt")]) == 1
+    assert linearity.main(["levels", str(tmp_path / "absent.txt"), "--bits", "6"]) == 1
     assert "No such file" in capsys.readouterr().err

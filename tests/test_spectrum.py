@@ -109,6 +109,105 @@ def test_coherent_spur_and_noise_are_not_read_as_leakage():
     assert figure == pytest.approx(-40.0, abs=0.1)
 
 
+# Stated fundamental
+def tone_with_spurs(spurs, third=0.01):
+    """A tone with a third harmonic and {bin: fraction of the fundamental} spurs."""
+    index = numpy.arange(POINTS)
+    samples = tone({3: third})
+    for bin_index, fraction in spurs.items():
+        samples = samples + 0.4 * fraction * numpy.cos(2 * numpy.pi * bin_index * index / POINTS + bin_index)
+    return samples
+
+
+@pytest.mark.parametrize("cycles", [9, 2, 6])
+def test_stated_fundamental_off_the_largest_bin_is_refused(cycles):
+    print(f"tone of 3 periods stated as {cycles}")
+    with pytest.raises(ValueError, match=f"^the largest bin is 3, not the stated fundamental bin {cycles}$"):
+        spectrum.thd(tone({3: 0.01}), cycles)
+
+
+@pytest.mark.parametrize("spur", [1, 7, 127])
+@pytest.mark.parametrize("fraction, refused", [(0.999, False), (1.001, True)])
+def test_spur_just_past_the_fundamental(spur, fraction, refused):
+    samples = tone_with_spurs({spur: fraction})
+    print(f"spur in bin {spur} at {fraction} of the fundamental")
+    if refused:
+        with pytest.raises(ValueError, match=f"the largest bin is {spur}, not the stated fundamental bin 3"):
+            spectrum.thd(samples, CYCLES)
+    else:
+        assert spectrum.thd(samples, CYCLES) == pytest.approx(-40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("spurs, largest", [({1: 1.2, 7: 1.1}, 1), ({1: 1.1, 7: 1.2}, 7)])
+def test_largest_of_two_spurs_is_named_in_both_orders(spurs, largest):
+    print(f"spurs {spurs}, largest in bin {largest}")
+    with pytest.raises(ValueError, match=f"the largest bin is {largest}, not"):
+        spectrum.thd(tone_with_spurs(spurs), CYCLES)
+
+
+# Record floor
+# Hand calculation: every bin without signal holds a tone of 1e-4 of the
+# fundamental, so the median bin is at -80 dBc and the floor, four bins at
+# ten times that, at -80 + 10 log10(40) = -63.979 dBc. A third harmonic of
+# 1% more or less power than the floor sits 0.04 dB above or below it.
+FLOOR_FRACTION = 1e-4
+FLOOR_BINS = 40
+FLOOR_DBC = -63.9794
+
+
+def floored_tone(third, spurs=None):
+    """A tone with a third harmonic, and FLOOR_FRACTION in each bin below Nyquist without signal."""
+    signal = {0, 2, 3, 4, 6, 9, 12, 15}
+    floor = {index: FLOOR_FRACTION for index in range(POINTS // 2) if index not in signal}
+    return tone_with_spurs(floor | (spurs or {}), third)
+
+
+@pytest.mark.parametrize("power, below", [(1.01, False), (0.99, True)])
+def test_harmonics_just_past_the_floor(power, below):
+    third = math.sqrt(power * FLOOR_BINS) * FLOOR_FRACTION
+    result = spectrum.distortion(floored_tone(third), CYCLES)
+    print(f"third harmonic at {power} of the floor: {result}")
+    assert result.floor_dbc == pytest.approx(FLOOR_DBC, abs=0.0001)
+    assert result.below_floor == below
+    if below:
+        assert result.figure_dbc == result.floor_dbc
+    else:
+        assert result.figure_dbc == pytest.approx(db(third), abs=0.001)
+        assert result.figure_dbc > result.floor_dbc
+
+
+def test_pure_tone_reads_the_floor():
+    result = spectrum.distortion(tone({}), CYCLES)
+    print(f"pure tone: {result}")
+    assert result.below_floor
+    assert result.figure_dbc == result.floor_dbc < -250
+    assert spectrum.thd(tone({}), CYCLES) == result.floor_dbc
+
+
+def test_floor_ignores_a_few_spurs():
+    clean = spectrum.distortion(floored_tone(0.01), CYCLES)
+    spurred = spectrum.distortion(floored_tone(0.01, {20: 0.01, 40: 0.01, 60: 0.01}), CYCLES)
+    print(f"floor {clean.floor_dbc:.3f} dBc, with three -40 dBc spurs {spurred.floor_dbc:.3f} dBc")
+    assert spurred.floor_dbc == pytest.approx(clean.floor_dbc, abs=0.001)
+    assert spurred.figure_dbc == pytest.approx(-40.0, abs=0.001)
+
+
+@pytest.mark.parametrize("third, outcome", [(0.0, "refused"), (1e-3, -60.0)])
+def test_empty_floor(monkeypatch, third, outcome):
+    # Hand the reduction a spectrum of only DC, the fundamental and its third harmonic
+    power = numpy.zeros(POINTS // 2 + 1)
+    power[[0, 3, 9]] = 0.81, 0.08, 0.08 * third ** 2
+    monkeypatch.setattr(spectrum, "bin_powers", lambda samples, cycles: power)
+    print(f"no power outside DC, the fundamental and a third harmonic of {third}")
+    if outcome == "refused":
+        with pytest.raises(ValueError, match="floor are exactly zero, so THD has no bound"):
+            spectrum.distortion(tone({}), CYCLES)
+    else:
+        result = spectrum.distortion(tone({}), CYCLES)
+        assert result.figure_dbc == pytest.approx(outcome) and not result.below_floor
+        assert result.floor_dbc == -math.inf
+
+
 # Bad inputs
 @pytest.mark.parametrize("samples, cycles, message", [
     (None, CYCLES, "no samples"),
@@ -156,7 +255,42 @@ def test_command_line_prints_thd(tmp_path, capsys):
     assert figures["thd_dbc"] == pytest.approx(-40.0, abs=0.001)
 
 
+@pytest.mark.parametrize("cycles", [9, 2])
+def test_command_line_refuses_a_wrong_fundamental(tmp_path, capsys, cycles):
+    write_record(tmp_path / "record.txt", tone({3: 0.01}))
+    assert spectrum.main([str(tmp_path / "record.txt"), "--cycles", str(cycles)]) == 1
+    captured = capsys.readouterr()
+    print(f"--cycles {cycles} on a tone of 3 periods: {captured.err.strip()}")
+    assert captured.out == ""
+    assert f"the largest bin is 3, not the stated fundamental bin {cycles}" in captured.err
+    assert "dBc" not in captured.err
+
+
+def test_command_line_prints_the_floor_of_a_pure_tone(tmp_path, capsys):
+    write_record(tmp_path / "record.txt", tone({}))
+    assert spectrum.main([str(tmp_path / "record.txt"), "--cycles", "3"]) == 0
+    captured = capsys.readouterr()
+    figure = ladder.read_figures(captured.out, ["thd_dbc"])["thd_dbc"]
+    floor = spectrum.distortion(spectrum.read_record((tmp_path / "record.txt").read_text()), CYCLES).floor_dbc
+    print(f"pure tone: thd_dbc = {figure}, floor {floor:.4f} dBc; {captured.err.strip()}")
+    assert figure == pytest.approx(floor, abs=1e-4)
+    assert -200 < figure < -140
+    assert "THD lies below the record's floor, so the printed thd_dbc is that floor, an upper bound" \
+        in captured.err
+
+
+def test_command_line_says_nothing_of_a_floor_under_the_harmonics(tmp_path, capsys):
+    write_record(tmp_path / "record.txt", tone({3: 0.01}))
+    assert spectrum.main([str(tmp_path / "record.txt"), "--cycles", "3", "--name", "thd_out"]) == 0
+    captured = capsys.readouterr()
+    print(captured.out.strip())
+    assert ladder.read_figures(captured.out, ["thd_out"])["thd_out"] == pytest.approx(-40.0, abs=0.001)
+    assert captured.err == ""
+
+
 @pytest.mark.parametrize("text, message", [
+    ("", "fewer than two samples"),
+    ("time v(out)\n0 0.1\n1e-7 0.2\n", "line 1: .* is not two numbers"),
     ("0 0.1\n1e-7 0.2 0.3\n", "line 2: need a time and a value"),
     ("0 0.1\n1e-7 x\n", "line 2: .* is not two numbers"),
     ("0 0.1\n", "fewer than two samples"),
@@ -176,6 +310,15 @@ def test_command_line_refuses_a_garbled_record(tmp_path, capsys, text, message):
 def test_command_line_refuses_a_missing_file(tmp_path, capsys):
     assert spectrum.main([str(tmp_path / "absent.txt"), "--cycles", "3"]) == 1
     assert "No such file" in capsys.readouterr().err
+
+
+def test_command_line_refuses_a_truncated_record(tmp_path, capsys):
+    write_record(tmp_path / "record.txt", tone({3: 0.01})[:250])
+    assert spectrum.main([str(tmp_path / "record.txt"), "--cycles", "3"]) == 1
+    captured = capsys.readouterr()
+    print(f"250 of 256 samples: {captured.err.strip()}")
+    assert captured.out == ""
+    assert "not coherent" in captured.err
 
 
 # ngspice's own fourier on the same waveform

@@ -41,7 +41,7 @@ def write_run(folder):
              "currents_high.txt": rows(binary_currents(0.001)),
              "currents_low.txt": rows(binary_currents(sense=-1)),
              "leakage.txt": rows([-1e-12, 2e-12, -3e-12, 1e-12]),
-             "admittance.txt": "# frequency, susceptance\n 1e6 3e-6\n"}
+             "admittance.txt": rows([3e-6], "# frequency, susceptance").replace(f"{0:.15e}", f"{1e6:.15e}")}
     for name, text in texts.items():
         (folder / name).write_text(text)
     return folder
@@ -206,16 +206,38 @@ def test_main_needs_a_folder(capsys, monkeypatch):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
+def row(index, value):
+    return f" {index:.15e}  {value:.15e} \n"
+
+
+def cut(text, keep):
+    """text with its last row cut to its first keep characters."""
+    lines = text.splitlines(keepends=True)
+    return "".join(lines[:-1]) + lines[-1][:keep]
+
+
 GARBLED = {
     "missing": ("leakage.txt", None, "leakage.txt is missing"),
     "empty": ("ron.txt", "# nothing\n", "ron.txt: the file holds no on-resistances"),
     "short": ("currents_high.txt", rows(binary_currents()[:63]), "rows 0 to 63 without a gap, got 63"),
-    "gap": ("currents_low.txt", rows(binary_currents(sense=-1)[:63]) + "64 -4e-05\n", "without a gap"),
-    "twice": ("ron.txt", rows([10.0] * 13) + " 1 10.0\n", "ron.txt: line 15: code 1 is given twice"),
-    "text": ("leakage.txt", "0 1e-12\n1 leak\n2 0\n3 0\n", "is not two numbers"),
-    "not finite": ("currents_high.txt", rows(binary_currents()[:63]) + "63 nan\n", "not two finite numbers"),
-    "two admittances": ("admittance.txt", "1e6 3e-6\n2e6 6e-6\n", "need one row"),
+    "gap": ("currents_low.txt", rows(binary_currents(sense=-1)[:63]) + row(64, -4e-05), "without a gap"),
+    "twice": ("ron.txt", rows([10.0] * 13) + row(1, 10.0), "ron.txt: line 15: code 1 is given twice"),
+    "text": ("leakage.txt", row(0, 1e-12) + " 1.000000000000000e+00 leak\n" + row(2, 0) + row(3, 0),
+             "leakage.txt: line 2: '1.000000000000000e+00 leak' is not a complete row"),
+    "not finite": ("currents_high.txt", rows(binary_currents()[:63]) + " 6.300000000000000e+01 nan\n",
+                   "currents_high.txt: line 65: "),
+    "two admittances": ("admittance.txt", row(1e6, 3e-6) + row(2e6, 6e-6), "need one row"),
     "no admittance": ("admittance.txt", "# none\n", "got 0"),
+
+    # Rows cut inside a number, each of which once reduced to a passing or absurd figure
+    "cut on-resistance": ("ron.txt", cut(rows([10.0] * 12 + [9.455]), 28),
+                          "ron.txt: line 14: '1.200000000000000e+01  9.45' is not a complete row"),
+    "cut current": ("currents_high.txt", cut(rows(binary_currents()), 30), "currents_high.txt: line 65: "),
+    "cut admittance": ("admittance.txt", cut(rows([3e-6]), 28), "admittance.txt: line 2: "),
+    "cut leakage": ("leakage.txt", cut(rows([-1e-12, 2e-12, -3e-12, 1e-12]), 26), "leakage.txt: line 5: "),
+    "cut exponent": ("currents_low.txt", cut(rows(binary_currents(sense=-1)), 45), "currents_low.txt: line 65: "),
+    "no line end": ("ron.txt", rows([10.0] * 13).rstrip("\n"),
+                    "ron.txt: line 14: the file is cut, as its last line has no line end"),
 }
 
 
