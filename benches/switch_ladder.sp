@@ -14,9 +14,9 @@
 .options klu reltol=1e-5
 .save i(vs) i(vg)
 
-* Start every operating point with the legs at VX, where they stay at every
-* code. From all nodes at zero, up to three in four points fell back to
-* gmin stepping, and a run took up to three times as long.
+* Start the first point with the legs at VX, where they stay at every code.
+* From all nodes at zero, up to three in four points fell back to gmin
+* stepping.
 .nodeset v(leg0)={vx} v(leg1)={vx} v(leg2)={vx} v(leg3)={vx} v(leg4)={vx} v(leg5)={vx} v(term)={vx}
 
 * Ladder into the bank, S and G held at VX
@@ -26,19 +26,31 @@ vt vt 0 {vx + swing}
 vs s 0 dc {vx} ac 1
 vg g 0 {vx}
 
-* Supply, code and power-down
+* Supply and power-down
 vdd vdd 0 {vdd}
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 0
-vcode4 code4 0 0
-vcode5 code5 0 0
 vpd pd 0 0
 
+* Code bits from the swept index, each a current into 1 ohm, so that every
+* code is one point of a DC sweep that starts from the last solution. B
+* voltage sources that read the sweep made KLU fall into gmin stepping and
+* fail.
+vindex index 0 0
+bcode0 0 code0 i=({vdd}) * (floor((v(index) + 0.5) / 1) - 2 * floor((v(index) + 0.5) / 2))
+bcode1 0 code1 i=({vdd}) * (floor((v(index) + 0.5) / 2) - 2 * floor((v(index) + 0.5) / 4))
+bcode2 0 code2 i=({vdd}) * (floor((v(index) + 0.5) / 4) - 2 * floor((v(index) + 0.5) / 8))
+bcode3 0 code3 i=({vdd}) * (floor((v(index) + 0.5) / 8) - 2 * floor((v(index) + 0.5) / 16))
+bcode4 0 code4 i=({vdd}) * (floor((v(index) + 0.5) / 16) - 2 * floor((v(index) + 0.5) / 32))
+bcode5 0 code5 i=({vdd}) * (floor((v(index) + 0.5) / 32) - 2 * floor((v(index) + 0.5) / 64))
+rcode0 code0 0 1
+rcode1 code1 0 1
+rcode2 code2 0 1
+rcode3 code3 0 1
+rcode4 code4 0 1
+rcode5 code5 0 1
+
 .control
-* Each op makes a new plot, so each result is appended to its file as a
-* row; echo starts every file afresh.
+* Each analysis makes a new plot, so each result is appended to its file;
+* echo starts every file afresh.
 set numdgt=15
 set appendwrite
 let rest = vx
@@ -53,27 +65,14 @@ foreach sign 1 -1
   let top = vx + $sign * swing
   alter vt dc = $&top
   echo "# code, current into S (A) at VT = $&top V" > currents_{$side}.txt
-  set count = 0
-  repeat 64
-    foreach bit 0 1 2 3 4 5
-      let level = supply * (floor($count / 2^$bit) - 2 * floor($count / 2^($bit + 1)))
-      alter vcode$bit dc = $&level
-    end
-    op
-    let current = i(vs)
-    let code = $count
-    setscale code
-    wrdata currents_{$side}.txt current
-    let next = $count + 1
-    set count = "$&next"
-    destroy $curplot
-  end
+  dc vindex 0 63 1
+  let current = i(vs)
+  wrdata currents_{$side}.txt current
+  destroy $curplot
 end
 
 * Current into S in power-down at code 63, G at VX and then at VT
-foreach bit 0 1 2 3 4 5
-  alter vcode$bit dc = $&supply
-end
+alter vindex dc = 63
 alter vpd dc = $&supply
 echo "# case, current into S (A): VT high and low with G at VX, then with G at VT" > leakage.txt
 set case = 0
