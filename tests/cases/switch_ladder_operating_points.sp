@@ -1,4 +1,4 @@
-* Switch bank with the R-2R ladder at the virtual ground
+* Switch ladder bench with an operating point per code, the reference for its DC sweep
 
 * Bench constants, also for the control section
 .param vx=0.6
