@@ -4,6 +4,59 @@ VGA6 is a programmable-gain line driver for SKY130 at 1.8 V. It scales a single-
 
 Every device is drawn by the project's own generators in `luflad/layout` with klayout.db. The specification is the locked table in `signoff/vga6.limits.toml` (the block) and `signoff/primitives.limits.toml` (the layout primitives).
 
+The block is not assembled yet. Today the R-2R ladder, the switch bank and the MOSFET generator's examples are drawn and signed off as cells. The amplifiers, the bias, the control logic, the primitives' generators at three parameter sets and the block itself are still to come, and there is no datasheet yet.
+
+## Block diagram
+
+```
+          RIN            RF0                     RF
+  VIN ---/\/\---+--------/\/\---+ VT     +------/\/\------+
+                |               |        |                |
+               S0 --|-\  A0     |       S --|-\   A1      +--- VOUT
+                |   |  >--------+        |   |  >-----------+
+             RS |  VX-|+/       |        |  VX-|+/
+                v               |     RC |
+               VSS              |        v
+                                |       VSS
+                      r2r_ladder (IN = VT), legs LEG0 to LEG5 and TERM
+                                |
+                      switch_bank: each leg to S (bit 1) or G (bit 0)
+                                             G ---- A2 (follower of S)
+
+  VCM ---/\/\--- VX ---/\/\--- VSS       (R and 2R, so VX = 2/3 VCM)
+```
+
+| Name | Meaning |
+|---|---|
+| R | 10 kOhm, the ladder's series arm; RIN, RF0 and RF are R, RS and RC are 2R |
+| VX | 0.6 V, two thirds of VCM. Every switch and every amplifier input sits there, so the switches carry signal as current, never as voltage |
+| A0 | Inverting input stage around VX. Its output VT = VX + VCM - VIN feeds the ladder |
+| S0 | A0's inverting input |
+| A1 | Transimpedance output stage. Its inverting input S is the ladder's virtual ground, and RC lifts VOUT to VCM |
+| A2 | Follower of S that drives G, so that the legs steered to G see the same potential as those on S |
+| S, G | The switch bank's two buses: the legs whose code bit is 1 go to S, the others and the termination to G |
+
+The transfer is VOUT = VCM + (VIN - VCM) x code/64.
+
+## Status
+
+The state below is that of the sign-off run of the last CI run recorded in `doc/runs.md` ("CI on 2 cores"), which ended `SIGNOFF OPEN`, as every check that failed is on the pending list.
+
+| Cell | DRC | LVS | Extraction | Benches |
+|---|---|---|---|---|
+| `r2r_ladder` | pass | pass | wire resistance | `switch_ladder`, with the switch bank |
+| `switch_bank` | pass | pass | wire resistance | `switch_ron`, `switch_ladder` |
+| `mosfet_examples` | pass | pass | without wire resistance | none; `tests/test_mosfet.py` compares its extraction with the drawing |
+| Amplifiers, bias, control, `vga6` | not built | | | |
+
+| Rows | Met | Open in `signoff/pending` |
+|---|---|---|
+| Block rows of `signoff/vga6.limits.toml` (12 binding, 3 stretch) | none | all 12 binding rows, as the block and its `static`, `thd` and `startup` benches are not built |
+| Primitive rows of `signoff/primitives.limits.toml` | none | all 5, as the generators at three parameter sets are not built |
+| The project's own `target_...` rows of the switch bank and ladder in `signoff/vga6.toml` | 6 of 7 | none. The seventh, `target_switch_s_capacitance`, is a stretch row that gates nothing, and reads five to six times the plan's 0.6 pF (row S-1 of `doc/design_review.rst`) |
+
+The figures of each row, at all its points, and the run that made them are in `doc/runs.md`.
+
 ## Commands
 
 | Command | What it does |
@@ -16,6 +69,24 @@ On first use, and again after a change to `pyproject.toml`, each command makes t
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which is the one list of what is not met yet.
 
 Other targets: `make venv` makes `.venv` alone, `make layout` writes every GDS into `build/gds`, `make netlists` writes the schematics into `build/netlists`, `make schematics` rewrites the committed schematics in `cells/` from their scripts, and `make extract` writes Magic's extracted netlists into `build/extracted`. `make lock` copies the locked specification into the project while you work; CI never calls it.
+
+## Working with the sign-off
+
+The sign-off stage of the last recorded CI run took about 22 minutes on 2 cores, nearly all of it in the switch benches (`doc/runs.md`, "CI on 2 cores"). It empties and then fills `build/signoff/vga6/`.
+
+| Path under `build/signoff/vga6/` | Contents |
+|---|---|
+| `report.json` | The verdict, every figure, and every check with its items |
+| `spec/table.md`, `spec/values.csv` | Each row's figure at each point and sample |
+| `spec/BENCH/POINT/` | One run: the deck as signoff wrote it (`run.sp`), ngspice's log (`run.log`), the files the deck wrote, and the post script's log (`post.log`) |
+
+To run one bench alone while you work, name it and, if you like, one point:
+
+    signoff sim signoff/vga6.toml switch_ron --corner tt --at temp=27 --at vdd=1.8
+
+It prints the bench's figures and each of its rows' verdicts, and leaves its runs in `build/signoff/vga6.sim.switch_ron/spec/`. Without `--corner` and `--at` it runs every point of the bench's rows, and a row with samples runs them too, unless you give `--samples 0`. `--schematic` runs the schematics in `cells/` in place of the extracted cells. Its last line says that it is not a sign-off.
+
+`make test` ends with pytest's summary. A listed miss is a test that fails today and stays in the suite as an expected failure, so that CI prints it (XFAIL, with its reason) without failing. Each one is listed in `doc/runs.md` ("Listed misses") with its best figure, and one that concerns the specification has a row in `signoff/pending` too.
 
 ## Tools
 
@@ -50,9 +121,9 @@ The ladder's ports are labelled on met1, and its signal pins sit within 2.5 um o
 
 ### MOSFET generator
 
-`luflad.layout.mosfet` draws nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt devices from a kind, a finger width, a gate length and a finger count. You call `mosfet.draw(layout, Size(kind, width, length, fingers))` once for each size and place the cell it returns with `mosfet.place`. In the device's own coordinates the fingers stand upright across the diffusion. The sources are joined by a met1 bar below, the drains by a met2 plate over the diffusion, and the gates by a contacted poly bar above with a met1 bar on it. The body is left to you: place taps, and an n-well tap for a PMOS.
+`luflad.layout.mosfet` draws nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt devices from a kind, a finger width, a gate length and a finger count. You call `mosfet.draw(layout, Size(kind, width, length, fingers))` once for each size and place the cell it returns with `mosfet.place(canvas, device, x, y, rotation, mirror)`, where the origin is on the 5 nm grid and the rotation is a whole number of quarter turns from 0 to 3. In the device's own coordinates the fingers stand upright across the diffusion. The sources are joined by a met1 bar below, the drains by a met2 plate over the diffusion, and the gates by a contacted poly bar above with a met1 bar on it. The body is left to you: place taps, and an n-well tap for a PMOS.
 
-A size that the rules or the kit's models do not allow is refused with a ValueError that names the rule: a finger under 0.42 um (difftap.2), a length under 0.15 um (0.35 um for pfet_01v8_lvt), a width or length over 100 um, a value off the 5 nm grid, or a finger count outside 1 to 200. The cell `mosfet_examples` holds the smallest device of each kind and two multi-finger devices, so that every sign-off run checks what the generator draws.
+A size that the rules or the kit's models do not allow is refused with a ValueError that names the input and the rule: a finger under 0.42 um (difftap.2), a length under 0.15 um (0.35 um for pfet_01v8_lvt), a width or length over 100 um, a value off the 5 nm grid, or a finger count outside 1 to 200. You can give any real number, numpy's included (but not a bool), and a float32 value within 10 pm of a grid point is taken as that point. `mosfet.place` refuses an origin off the grid and a rotation that is not a whole number of quarter turns from 0 to 3. The cell `mosfet_examples` holds the smallest device of each kind and two multi-finger devices, so that every sign-off run checks what the generator draws.
 
 ### Switch bank
 
@@ -85,9 +156,9 @@ Two benches check the extracted cell at every point of the specification's grid,
 | Bench | Deck | What it does | Rows |
 |---|---|---|---|
 | `switch_ron` | `benches/switch_ron.sp` | Drives each leg pin of a bank alone 1 mV above VX, with S and G at VX, at code 63 for the S gates and code 0 for the others | `target_switch_ron` (worst gate), `target_switch_ron_spread` (largest minus smallest over the mean) |
-| `switch_ladder` | `benches/switch_ladder.sp` | Feeds the extracted ladder from VT = VX + 0.4 V and VX - 0.4 V into the bank, with S and G held at VX, and takes the current into S at all 64 codes. Then, with PD high at code 63, the current into S with G at VX and at VT. Then the admittance at S at 1 MHz | `target_ladder_switch_dnl` and `_inl` (worst of both polarities), `target_ladder_switch_dnl_mismatch` (40 samples at tt, 27 C, both supplies), `target_switch_pd_leakage`, and `target_switch_s_capacitance`, a stretch row against the plan's 0.6 pF |
+| `switch_ladder` | `benches/switch_ladder.sp` | Feeds the extracted ladder from VT = VX + 0.4 V and VX - 0.4 V into the bank, with S and G held at VX, and takes the current into S at all 64 codes as one DC sweep of a code index, from which B sources set the six code bits. Then, with PD high at code 63, the current into S with G at VX and at VT. Then the admittance at S at 1 MHz | `target_ladder_switch_dnl` and `_inl` (worst of both polarities), `target_ladder_switch_dnl_mismatch` (40 samples at tt, 27 C, both supplies), `target_switch_pd_leakage`, and `target_switch_s_capacitance`, a stretch row against the plan's 0.6 pF |
 
-The post script reduces the 64 currents of each polarity with `luflad.linearity.from_levels`. `python -m luflad.switch_bench ron|ladder [FOLDER]` prints the figures of a run folder (default `$SIGNOFF_DIR`) and exits 1 on a missing or garbled file.
+The post script reduces the 64 currents of each polarity with `luflad.linearity.from_levels` as 6 bits. `python -m luflad.switch_bench ron|ladder [FOLDER]` prints the figures of a run folder (default `$SIGNOFF_DIR`). It exits 1 on a missing or garbled file, and on a file that does not hold its expected number of complete rows as `wrdata` writes them (15 decimals, a line end after the last), naming the file and the line.
 
 The floorplan's rows and columns are laid out for the sizes in the table above, and the layout refuses any other size table with a ValueError. The switchbank generator of the primitives, at three parameter sets, is not built yet.
 
@@ -95,15 +166,15 @@ The floorplan's rows and columns are laid out for the sizes in the table above, 
 
 Your benches reduce their levels and waveforms with two modules of the package, which a post script calls from the command line. Each prints its figures as `name = value` lines on standard output and its complaints on standard error. It exits with 1 on an input that it refuses, and argparse exits with 2 on a wrong command line.
 
-`luflad.linearity` follows "ADC - Static Parameters" (sections "Differential Non-Linearity Error (DNL)", "Integral Non-Linearity Error (INL)" and "How to Test Static Parameters").
+`luflad.linearity` follows "ADC - Static Parameters" (sections "Differential Non-Linearity Error (DNL)", "Integral Non-Linearity Error (INL)" and "How to Test Static Parameters"). You state the resolution n of the transfer as `bits` (`--bits N` on the command line), a whole number of 2 or more. An n-bit transfer must give exactly 2^n levels or 2^n - 2 counts, so that a file cut short is refused rather than reduced as a coarser converter. The refusal gives the count needed and the count found.
 
-- From one level for each code (`from_levels`), LSB_avg is the end-point step, DNL[n] is the step into code n in LSB_avg less 1, and INL is the running sum of DNL with INL[0] = INL[full scale] = 0. A falling transfer gives a negative LSB_avg and the same DNL. For offset and gain error, give the ideal transfer `ideal_zero + code x ideal_step`. Both come out in ideal steps.
-- From the hits of codes 1 to 2^n - 2 (`from_histogram`), each count over its code's ideal share measures the code's width, and DNL is that width over the mean width, less 1. For a ramp the shares are equal, so DNL[i] is the count over the mean count, less 1. For a sine centred on mid-scale, give its peak in LSB, and the shares follow the arcsine density of the histogram-testing section of "Chapter 6: A/D and D/A Converters". The sine shape reads width errors near mid-scale closely, and near the ends, where the density is steep, only to first order. If you move the transition between codes 1 and 2 of a 6-bit quantizer by 0.1 LSB under a sine of 33 LSB peak, DNL reads +0.091 and -0.106 LSB (`tests/test_linearity.py::test_sine_reads_outer_widths_to_first_order`).
+- From one level for each code (`from_levels(levels, bits)`), LSB_avg is the end-point step, DNL[n] is the step into code n in LSB_avg less 1, and INL is the running sum of DNL with INL[0] = INL[full scale] = 0. A falling transfer gives a negative LSB_avg and the same DNL. For offset and gain error, give the ideal transfer `ideal_zero + code x ideal_step`. Both come out in ideal steps.
+- From the hits of codes 1 to 2^n - 2 (`from_histogram(counts, bits)`), each count over its code's ideal share measures the code's width, and DNL is that width over the mean width, less 1. For a ramp the shares are equal, so DNL[i] is the count over the mean count, less 1. For a sine centred on mid-scale, give its peak in LSB, and the shares follow the arcsine density of the histogram-testing section of "Chapter 6: A/D and D/A Converters". The sine shape reads width errors near mid-scale closely, and near the ends, where the density is steep, only to first order. If you move the transition between codes 1 and 2 of a 6-bit quantizer by 0.1 LSB under a sine of 33 LSB peak, DNL reads +0.091 and -0.106 LSB (`tests/test_linearity.py::test_sine_reads_outer_widths_to_first_order`).
 
-    python -m luflad.linearity levels FILE [--ideal-zero V --ideal-step V]
-    python -m luflad.linearity histogram FILE [--sine-amplitude LSB]
+    python -m luflad.linearity levels FILE --bits N [--ideal-zero V --ideal-step V]
+    python -m luflad.linearity histogram FILE --bits N [--sine-amplitude LSB]
 
-FILE holds two columns, the code and its level or hits, with `#` comments. Levels run from code 0 and hits from code 1, without a gap, in any row order.
+FILE holds two columns, the code and its level or hits, with `#` comments. Levels run from code 0 to 2^n - 1 and hits from code 1 to 2^n - 2, without a gap, in any row order.
 
 | Figure | Meaning |
 |---|---|
@@ -113,11 +184,20 @@ FILE holds two columns, the code and its level or hits, with `#` comments. Level
 | `non_monotonic_steps` | Steps that run against the end-point line (DNL below -1). Each one's code goes to standard error |
 | `missing_codes` | Codes with no hits. Each one goes to standard error |
 
-`luflad.spectrum` gives THD over harmonics 2 to 5, as in the THD section of "Chapter 6: A/D and D/A Converters". The record must hold a whole number of periods, at least two, and be long enough that the fifth harmonic lies below Nyquist. A record off whole periods moves part of the fundamental out of its bin, mostly into the two bins beside it. The record is refused when those two bins hold more than -70 dBc of the fundamental's power. A spur or noise elsewhere in the spectrum is not read as that spill.
+`luflad.spectrum` gives THD over harmonics 2 to 5, as in the THD section of "Chapter 6: A/D and D/A Converters". The record must hold a whole number of periods, at least two, and be long enough that the fifth harmonic lies below Nyquist. You give that number with `--cycles`, and the fundamental's bin must then hold more power than any other bin except DC. A record off whole periods moves part of the fundamental out of its bin, mostly into the two bins beside it. The record is refused when those two bins hold more than -70 dBc of the fundamental's power. A spur or noise elsewhere in the spectrum is not read as that spill.
+
+The record's floor is what harmonics 2 to 5 would hold if each of their four bins held ten times the median power of the bins without signal, which are the bins other than DC, the fundamental, its two neighbours and harmonics 2 to 5. When the harmonics hold less than that, as in a pure tone, the printed figure is the floor. It is an upper bound of THD, so a maximum row can still use it, and a note on standard error says that the figure is the bound (`tests/test_spectrum.py::test_harmonics_just_past_the_floor`).
 
     python -m luflad.spectrum FILE --cycles 3 [--name thd_dbc]
 
-FILE holds the evenly spaced (time, value) rows that ngspice's `wrdata` writes. The printed figure is `thd_dbc`.
+FILE holds the evenly spaced (time, value) rows that ngspice's `wrdata` writes. The printed figure is `thd_dbc`, or the name you give.
+
+| Record | Exit | Standard output | Standard error |
+|---|---|---|---|
+| Harmonics above the floor | 0 | THD in dBc | Nothing |
+| Harmonics below the floor | 0 | The floor in dBc | `THD lies below the record's floor, so the printed thd_dbc is that floor, an upper bound` |
+| Another bin holds the most power | 1 | Nothing | `the largest bin is 3, not the stated fundamental bin 9` |
+| Neighbours above -70 dBc | 1 | Nothing | `the record is not coherent: the fundamental spills ... dBc into bins 2 and 4, above -70 dBc` |
 
 ## Repository
 
