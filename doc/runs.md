@@ -30,7 +30,7 @@ Each row is three runs of `/usr/bin/time ngspice -b run.sp` in a copy of a sign-
 
 In these copies, which run without signoff's compatibility mode (below), the two forms differ by 2.5e-5 LSB in dnl_lsb, not by less than the sixth digit. As signoff ran them, in the first and third CI runs, they differ by 3.6e-6 LSB at this point (-0.0291025 and -0.0290989 LSB) and give the same dnl_lsb at mismatch sample 1 (-0.112492 LSB). Both were run once more with reltol=1e-8 and abstol=1e-15 in place of the bench's reltol=1e-5, in scratch folders built as `tests/test_switch_ladder_forms.py` builds its own, and both then gave -0.0290778 LSB within 2e-7. The DC sweep, which starts each code from its neighbour's solution, is the closer of the two at the bench's tolerance. `tests/test_switch_ladder_forms.py` holds the two forms to 1e-4 LSB at every code, at the nominal point and at one mismatch sample, and printed at most 3.3e-5 LSB.
 
-As signoff runs it, the bench costs about twice the figures above. `taskset -c 0,1 /usr/bin/time signoff sim signoff/vga6.toml switch_ladder --corner tt --at temp=27 --at vdd=1.62`, with nothing else of the project's running, took 418 s and 809 core-seconds for its 41 runs (the point and 40 mismatch samples), 19.7 core-seconds a run. In a copy of one of its folders the deck took 3252 iterations with signoff's `.spiceinit` and 1834 with a `.spiceinit` that only sets one thread. The line that makes the difference is `set ngbehavior=hsa`: with it and the thread line alone the run took 3252 iterations too. Under it the iterations do not follow the number of bits that change, as a sweep in Gray-code order, one bit a step, took 3192. Raising reltol from 1e-5 to 1e-4 saved under 2% of the iterations. The plan's CI table gives `switch_ladder` 110 runs of 11 core-seconds, 20 core-minutes, and the third CI run spent about 41 core-minutes in them by their folders' file times, so the bench is over its share while CI as a whole is at 46 of its 150 core-minutes.
+As signoff runs it, the bench costs about twice the figures above. `taskset -c 0,1 /usr/bin/time signoff sim signoff/vga6.toml switch_ladder --corner tt --at temp=27 --at vdd=1.62`, with nothing else of the project's running, took 418 s and 809 core-seconds for its 41 runs (the point and 40 mismatch samples), 19.7 core-seconds a run. In a copy of one of its folders the deck took 3252 iterations with signoff's `.spiceinit` and 1834 with a `.spiceinit` that only sets one thread. The line that makes the difference is `set ngbehavior=hsa`: with it and the thread line alone the run took 3252 iterations too. Under it the iterations do not follow the number of bits that change. A sweep in Gray-code order, one bit a step, took 3192, and a sweep of 41 points that all stay at code 0 (index 0 to 0.4) took 20 iterations a point, against 2.6 without the line. Scratch decks outside the project show the same on a small scale: a DC sweep of a resistor divider took 3 iterations a point under it and 2 without it. Raising reltol from 1e-5 to 1e-4 saved under 2% of the iterations. The plan's CI table gives `switch_ladder` 110 runs of 11 core-seconds, 20 core-minutes, and the third CI run spent about 41 core-minutes in them by their folders' file times, so the bench is over its share while CI as a whole is at 46 of its 150 core-minutes.
 
 The sweep did not help where every point falls back to gmin stepping. At sf, -40 C, 1.98 V one DC-sweep run took 90 s and 23,890 iterations in a copy of its folder with signoff's `.spiceinit`, and every one of its 133 solutions went through dynamic gmin stepping. The operating-point form did the same there in the first CI run (133 of 133). In the third CI run, 15 of the 110 runs had some gmin stepping. Four of them (ff, sf and tt at -40 C, 1.98 V, and ff at -40 C, 1.62 V) had it at every solution and took 406 s of the 2452 s that the 110 runs took by their folders' file times, and seven more had it in about half. The same copy was also run, with signoff's `.spiceinit` or with one that only sets one thread, with itl2 of 15, 200 and 500, itl1 of 500, vntol of 1e-5, abstol of 1e-11, rshunt of 1e11 to 1e13 and without KLU. None of these removed the gmin stepping, and rshunt moved dnl_lsb by up to 5e-3 LSB. This is where the next saving of the switch bench lies.
 
