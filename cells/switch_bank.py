@@ -2,18 +2,13 @@
 # Switch bank schematic writer
 
 from luflad import schematic
-from luflad.layout.mosfet import diffusion_shares
 from luflad.switch_sizes import BITS, PORTS, SIZES
 
 NAME = "switch_bank"
 
 
 def device(name, drain, gate, source, body, key):
-    size = SIZES[key]
-    multiplier = f" m={size.fingers}" if size.fingers > 1 else ""
-    shares = " ".join(f"{key}={value:g}" for key, value in diffusion_shares(size).items())
-    return (f"x{name} {drain} {gate} {source} {body} {size.model} w={size.width:g} l={size.length:g} {shares}"
-            f"{multiplier}")
+    return schematic.transistor(name, drain, gate, source, body, SIZES[key])
 
 
 def render():

@@ -73,7 +73,7 @@ Findings
      - The typical current cap of 280 uA allows 280 x 1.7 = 476 uA at ss, 125 C, 1.98 V with the resistors low, past the 400 uA limit, and no crossing runs ss with passives low.
      - high
      - Hold the bias-derived typical total under 200 uA, so that with A1's 30 uA of DC into RF and RC (about 35 uA with the resistors low, DR-16) the worst case is 1.7 x 200 + 35 = 375 uA. Add ss, 125 C, 1.98 V with passives low to the crossings.
-     - Held by the arithmetic above. Not built yet: issue 15 carries it as a design target of the amplifiers and bias (180 uA at tt, 27 C, 1.8 V and 365 uA at every point), then ``vga6:spec:supply_current`` and ``luflad:corners:crossings``, whose reasons carry the rule.
+     - Held by the arithmetic above. The amplifiers and the bias hold it on the schematic, 177.8 uA at tt, 27 C, 1.8 V and at most 248.1 uA over the 30 points (``target_amplifier_supply_typical``, ``target_amplifier_supply``, ``doc/runs.md``). Not built yet: ``vga6:spec:supply_current`` and ``luflad:corners:crossings``, whose reasons carry the rule.
    * - DR-12
      - If vos_mv is printed as a magnitude, mean + 3 sigma is taken over a folded distribution. A zero-mean offset of 3.7 mV sigma (11.1 mV at 3 sigma) folds to a mean of 2.95 mV and a sigma of 2.23 mV, and passes at 9.6 mV.
      - high
@@ -98,7 +98,7 @@ Findings
      - With R = 20 kOhm the lead capacitors sized for full compensation put signal poles at 4.8 MHz at S (11.1 kOhm, 3 pF) and 4.0 MHz at S0 (13.3 kOhm), inside the bandwidth. The path gives 1.98 MHz at 125 C and 1.57 MHz at the resistor-high crossing.
      - high
      - R = 10 kOhm as a parallel pair of 20 kOhm units, which doubles both poles and halves the unit mismatch. Gain-bandwidth of at least 14 MHz for A0 and A1, CF the smallest that gives the phase margin, both signal poles in the bandwidth budget. A1's 30 uA of DC into RF and RC enters the supply budget, and the switches widen to about 160 um to keep Ron/R.
-     - The ladder is built at R = 10 kOhm (38 units, wire resistance extracted) by this project's ladder part, and ``tests/test_r2r_ladder_extracted.py`` holds its leg currents to 0.05 LSB of DNL and INL. The switch bank holds its on-resistance to 50 ohm at all 30 points (``target_switch_ron``), and its capacitance at S is printed by ``target_switch_s_capacitance``, several times the plan's figure (row S-1). Not built yet: issue 15 carries the amplifiers' gain-bandwidth (14 MHz), phase margin and the schematic path study at two points, then ``vga6:spec:bandwidth``, ``vga6:spec:gain_peaking`` and ``luflad:corners:crossings``.
+     - The ladder is built at R = 10 kOhm (38 units, wire resistance extracted) by this project's ladder part, and ``tests/test_r2r_ladder_extracted.py`` holds its leg currents to 0.05 LSB of DNL and INL. The switch bank holds its on-resistance to 50 ohm at all 30 points (``target_switch_ron``), and its capacitance at S is printed by ``target_switch_s_capacitance``, several times the plan's figure (row S-1). The amplifiers' gain-bandwidth and phase-margin rows hold on the schematic at all 30 points, and the schematic path study gave 4.73 MHz at tt, 27 C, 1.8 V and 5.28 MHz at ss, 125 C, 1.62 V (``doc/runs.md``). Not built yet: ``vga6:spec:bandwidth``, ``vga6:spec:gain_peaking`` and ``luflad:corners:crossings``.
    * - DR-17
      - A reset rebuilds the circuit, and the static bench needs about 67 of them. At 0.5 s each a static run takes 42 s and CI reaches 172 core-minutes. A reset of a 240-device deck with the kit's models was measured at 0.13 s.
      - high
@@ -126,7 +126,7 @@ Found while building
      - The plan builds RIN, RF0 and RF (R) "from four units each" and RS and RC (2R) as two pairs in series, all of 20 kOhm units, so that their mismatch is half a unit's. No series-parallel network of four 20 kOhm units gives 10 kOhm (four in parallel give 5 kOhm, two pairs in series 20 kOhm). R = 10 kOhm needs 2, 5, 7 or 8 units. The ladder is not affected, because its R is a parallel pair by the plan's own table.
      - medium
      - Not decided here, as it belongs to the amplifiers' resistors. Two parallel quads in series give 10 kOhm from 8 units with a mismatch of 1/sqrt(8) of a unit's, which meets the offset budget's half, at 8 more units for A0 and 4 more for A1. A parallel pair keeps 2 units per R but has 1/sqrt(2) of a unit's mismatch, not half, which raises the RF-against-RC and RIN-against-RS terms of the offset budget.
-     - Shown by enumerating every series-parallel network of 1 to 8 equal units. Not built yet: issue 15 loads its benches with RF, RC, RF0, RIN and RS, and the offset rows (``vga6:spec:output_offset``) carry the result.
+     - Shown by enumerating every series-parallel network of 1 to 8 equal units. ``benches/amplifiers.sp`` and the path study build RF, RC, RF0, RIN and RS this way. Not built yet: the offset rows (``vga6:spec:output_offset``) carry the result.
 
 Switch bank review
 ------------------
@@ -144,7 +144,7 @@ Switch bank review
      - The capacitance at S at code 63 is 2.9 to 3.4 pF at the 30 points, against the plan's 0.6 pF for the six S gates. The schematic alone gives 2.25 pF, so most of it is the on gates' own channel and overlap capacitance at 160 um each. G carries about as much at code 0, which is A2's load. The plan's figure is smaller than six gates of this width give. With about 6 pF on S, the plan's own bandwidth method puts the S signal pole near 4.7 MHz and the four-pole cascade at 2.0 MHz at the resistor-high, capacitor-high crossing, against the 2.0 MHz row.
      - high
      - The met4 landing of each gate's sources was moved off its drain plate. That did not lower the figure: at tt, 27 C, 1.8 V the reviewer's AC run of the extracted cell read 3.16 pF before, and the same kind of run here read 3.19 pF after, with the legs' met3 links now fed from the bottom edge. The gate width stays at 160 um, because halving it doubles the switches' share of the 0.05 LSB DNL budget. The bandwidth budget must be redone with the extracted capacitance at S and G, which belongs to the amplifiers' part.
-     - ``target_switch_s_capacitance`` prints the extracted figure at all 30 points against 0.6 pF as a stretch row. Not built yet: issue 15 carries the bandwidth and phase-margin rows and the schematic path study, and ``vga6:spec:bandwidth`` holds the block's row open.
+     - ``target_switch_s_capacitance`` prints the extracted figure at all 30 points against 0.6 pF as a stretch row. The amplifier bench counts 3.4 pF on S and on G, and the path study runs the drawn bank (``doc/runs.md``). ``vga6:spec:bandwidth`` holds the block's row open.
    * - S-2
      - No leg, code or PD pin could be reached from the cell's edge. All sat in the band between the met5 buses, under a met4 rail, inside a 75 x 26 um cell.
      - medium
@@ -189,12 +189,12 @@ Rows M-1 to M-4 came from measurements of the drawn ladder and switch bank, and 
      - No series-parallel network of four 20 kOhm units gives 10 kOhm, so the plan's RIN, RF0 and RF of four units could not be built (B-1).
      - medium
      - R is eight units, two groups of four in parallel, in series. 2R is sixteen, four such groups in series. A ratio of R to 2R then has 0.43 of a unit's mismatch.
-     - Not built yet: issue 15 puts RIN, RF0 and RF as eight units and RS and RC as sixteen in its benches and path study, and issue 16 draws them. The resistor arrays' rows (``primitives:spec:resarray_unit_error``, ``primitives:spec:resarray_unit_spread``) and ``vga6:spec:output_offset`` hold it open.
+     - RIN, RF0 and RF are eight units and RS and RC sixteen in ``benches/amplifiers.sp`` and the path study. Not built yet: issue 16 draws them. The resistor arrays' rows (``primitives:spec:resarray_unit_error``, ``primitives:spec:resarray_unit_spread``) and ``vga6:spec:output_offset`` hold it open.
    * - M-2
      - The plan gave 0.6 pF at S for the six S gates. The drawn bank measures 2.96 to 3.43 pF over the 30 points, so S carries 7.5 to 8.5 pF with A1's and A2's inputs.
      - high
      - The bandwidth budget counts the measured capacitance, and CF and CF0 are sized for peaking and phase margin with the node pole inside the loop.
-     - ``target_switch_s_capacitance`` prints the extracted figure at all 30 points (``doc/runs.md``). Not built yet: issue 15's path study and the rows ``vga6:spec:bandwidth`` and ``vga6:spec:gain_peaking``.
+     - ``target_switch_s_capacitance`` prints the extracted figure at all 30 points (``doc/runs.md``). The path study with the drawn bank is in ``doc/runs.md``. Not built yet: the rows ``vga6:spec:bandwidth`` and ``vga6:spec:gain_peaking``.
    * - M-3
      - The CI table assumed 5 to 6 s of model loading a run, but the cost is Newton iterations on the RC-extracted netlist, and ngspice's default worker threads cost 1.76 times the core-seconds.
      - high
@@ -214,7 +214,7 @@ Rows M-1 to M-4 came from measurements of the drawn ladder and switch bank, and 
      - A2's input also sits on S, so S carries 7.5 to 8.5 pF, and a CF sized for 6 pF peaks by 1.35 to 1.7 dB.
      - medium
      - A2's input devices are a quarter of the others' area with their well tied to their source, and CF is sized for 8.5 pF.
-     - Not built yet: issue 15's phase-margin and peaking rows of A1's loop with 8.5 pF at S, issue 16's measurement of A2's input at S, then ``vga6:spec:gain_peaking`` and ``vga6:spec:bandwidth``.
+     - ``target_a1_phase_margin`` and ``target_a1_peaking`` hold A1's loop on the schematic with the bank's 3.4 pF and both amplifiers' inputs at S, and ``tests/test_amplifier_checks.py`` measures A2's input at S at 5 MHz as 105 fF, far less than the 1 to 2.5 pF estimated, because its well sits on its source (``doc/runs.md``). Not built yet: ``vga6:spec:gain_peaking`` and ``vga6:spec:bandwidth``.
    * - R4-3
      - startup clears power-down once and never sets it through the port, so a power-down latch that cannot be written to 1 passes serial_load.
      - low

@@ -3,6 +3,8 @@
 import argparse
 from pathlib import Path
 
+from luflad.layout.mosfet import diffusion_shares
+
 
 def main(render, script, description, argv=None):
     """Write render()'s text to --out, by default the committed .spice beside script."""
@@ -13,3 +15,11 @@ def main(render, script, description, argv=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(render())
     print(f"schematic: {path}")
+
+
+def transistor(name, drain, gate, source, body, size):
+    """One kit MOSFET instance, with the diffusion the MOSFET generator draws for its fingers."""
+    multiplier = f" m={size.fingers}" if size.fingers > 1 else ""
+    shares = " ".join(f"{field}={value:g}" for field, value in diffusion_shares(size).items())
+    return (f"x{name} {drain} {gate} {source} {body} {size.model} w={size.width:g} l={size.length:g} {shares}"
+            f"{multiplier}")

@@ -47,12 +47,14 @@ The state below is that of the sign-off run of the last CI run recorded in `doc/
 | `r2r_ladder` | pass | pass | wire resistance | `switch_ladder`, with the switch bank |
 | `switch_bank` | pass | pass | wire resistance | `switch_ron`, `switch_ladder` |
 | `mosfet_examples` | pass | pass | without wire resistance | none; `tests/test_mosfet.py` compares its extraction with the drawing |
-| Amplifiers, bias, control, `vga6` | not built | | | |
+| `opamp_a0`, `opamp_a1`, `opamp_a2`, `bias` | no layout yet | | schematic only | `amplifiers`, and `signal_path` for the path study |
+| Control, `vga6` | not built | | | |
 
 | Rows | Met | Open in `signoff/pending` |
 |---|---|---|
 | Block rows of `signoff/vga6.limits.toml` (12 binding, 3 stretch) | none | all 12 binding rows, as the block and its `static`, `thd` and `startup` benches are not built |
 | Primitive rows of `signoff/primitives.limits.toml` | none | all 5, as the generators at three parameter sets are not built |
+| The project's own `target_...` rows of the amplifiers and the bias in `signoff/vga6.toml` (21) | 16 on the schematic | all 21 on the layout, which is not drawn. On the schematic, the DC gain of A0 and A2 (69.1 dB at fs, 125 C, 1.62 V against 70 dB) and the offset sigma of all three amplifiers (2.8 to 6.6 mV against 0.5 and 1 mV) are listed misses |
 | The project's own `target_...` rows of the switch bank and ladder in `signoff/vga6.toml` | 6 of 7 | none. The seventh, `target_switch_s_capacitance`, is a stretch row that gates nothing, and reads five to six times the plan's 0.6 pF (row S-1 of `doc/design_review.rst`) |
 
 The figures of each row, at all its points, and the run that made them are in `doc/runs.md`.
@@ -108,6 +110,7 @@ Every pinned package is served by PyPI at the pinned version, so none is replace
 | `r2r_ladder` | The ladder at R = 10 kOhm: 38 sky130_fd_pr__res_high_po_0p69 units of 20 kOhm in one row with a dummy at each end, each R a parallel pair and each 2R two pairs in series, every group common-centroid about the row's centre, substrate taps on both sides | DRC, LVS and extraction with wire resistance pass |
 | `switch_bank` | 13 transmission gates at VX (an S and a G gate for each bit, and the termination's always-on gate) with their drivers from CODE0 to CODE5 and PD | DRC, LVS and extraction with wire resistance pass |
 | `mosfet_examples` | The MOSFET generator's smallest device of each kind and two multi-finger devices | DRC and LVS pass |
+| `opamp_a0`, `opamp_a1`, `opamp_a2`, `bias` | The two-stage amplifier in three sizes and its bias reference (`doc/amplifiers.md`) | Schematics, signed off on the schematic only |
 
 The ladder's ports are labelled on met1, and its signal pins sit within 2.5 um of the row's centre. The 2R legs' middle routes all have the same length and width. The routes from each leg's outer pair to its pin differ by up to 11 um of met2, because the pairs sit at different distances from the centre, and the seven legs' extracted wiring differs by 1.1 ohm (figures and runs in `doc/runs.md`).
 

@@ -44,6 +44,7 @@ The sweep did not help where every point falls back to gmin stepping. At sf, -40
 | The switch bank's bench tests: the post script's cases, and one ngspice run of each bench on the schematics at tt, 27 C, 1.8 V. One run, made on 2026-12-25 | `OPENBLAS_NUM_THREADS=1 taskset -c 5 /usr/bin/time .venv/bin/python -m pytest -q tests/test_switch_bench.py` | 9.5 s | 9.4 |
 | The test of the switch ladder bench's two forms: `signoff extract` of the ladder and the bank, and both forms at tt, 27 C, 1.62 V and at one mismatch sample. One run, made on 2026-12-25 | `OPENBLAS_NUM_THREADS=1 taskset -c 5 /usr/bin/time .venv/bin/python -m pytest -q tests/test_switch_ladder_forms.py` | 80.9 s | 80.5 |
 | One `switch_ron` run: a bank alone, 13 operating points | `/usr/bin/time ngspice -b run.sp` in a copy of the sign-off run folder of tt, 27 C, 1.62 V, three runs sharing one core | | 4.3 |
+| The bias and amplifier tests: four bias runs, the bench at tt, 27 C, 1.8 V with its cross-checks, and the known loops. One run, made on 2026-12-25 while other runs shared the machine | `OPENBLAS_NUM_THREADS=1 /usr/bin/time .venv/bin/python -m pytest -q tests/test_bias.py tests/test_amplifier_checks.py` | 26.4 s | 26.4 |
 | Making `.venv` from the pins, with pip's cache off | `/usr/bin/time make venv`, with `.venv` renamed so that it is made anew | 14.8 s | 14.3 |
 | One ngspice process that only loads the kit's models (`.lib` of `libs.tech/combined/sky130.lib.spice`, section tt, one resistor, no analysis) | `/usr/bin/time ngspice -b benches/model_load.sp`, run in a folder that holds its `models.spice` and a `.spiceinit` with `set num_threads=1` | 3.5 s | 3.5 |
 
@@ -92,6 +93,91 @@ At the 30 points the power-down current into S is set by the default gmin of ngs
 
 The same ngspice record, reduced with the harmonics doubled or halved, with a power ratio taken as 20 log, with the orders shifted to 3 to 6, 2 to 6 or 1 to 4, with bins 2 to 5 read in place of the harmonic bins, or with the ratio inverted, lands at least 6 dB from `fourier`'s figure (`tests/test_spectrum.py::test_comparison_catches_a_factor_of_two_or_a_swapped_order`).
 
+## Amplifiers and bias
+
+### Figures at the 30 points
+
+Each row is one `target_...` row of `signoff/vga6.toml`, as `signoff run` judged it on the schematic (its `ROW/schematic` item) on 2026-12-25, in a copy of the configuration that held only the amplifier bench and its rows. The bench is `benches/amplifiers.sp`, the three amplifiers, the bias and the ladder in the path at code 63, with 3.4 pF for the switch bank on S and on G.
+
+| Row | Bound | Worst | At | Range over its points |
+|---|---|---|---|---|
+| target_a0_gbw_typical | at least 14 MHz, tt only | 16.67 MHz | tt, 27 C, 1.8 V | |
+| target_a0_gbw | at least 13 MHz | 13.56 MHz | sf, -40 C, 1.62 V | 13.56 to 19.68 |
+| target_a1_gbw_typical | at least 14 MHz, tt only | 17.41 MHz | tt, 27 C, 1.8 V | |
+| target_a1_gbw | at least 13 MHz | 15.20 MHz | ff, -40 C, 1.62 V | 15.20 to 20.05 |
+| target_a2_gbw | at least 5 MHz | 5.46 MHz | sf, -40 C, 1.62 V | 5.46 to 6.95 |
+| target_a0_phase_margin | at least 55 deg | 67.3 deg | ss, 125 C, 1.62 V | 67.3 to 73.9 |
+| target_a1_phase_margin | at least 55 deg | 64.2 deg | ss, 125 C, 1.62 V | 64.2 to 70.2 |
+| target_a2_phase_margin | at least 55 deg | 58.2 deg | ss, 125 C, 1.62 V | 58.2 to 64.7 |
+| target_a1_peaking | at most 1 dB | 0 dB | every point | 0 at all 30 |
+| target_a0_dc_gain | at least 70 dB | 69.06 dB, missed | fs, 125 C, 1.62 V | 69.06 to 80.56 |
+| target_a1_dc_gain | at least 70 dB | 77.80 dB | fs, 125 C, 1.62 V | 77.80 to 91.61 |
+| target_a2_dc_gain | at least 70 dB | 69.13 dB, missed | fs, 125 C, 1.62 V | 69.13 to 84.02 |
+| target_amplifier_supply_typical | at most 180 uA, tt only | 177.8 uA | tt, 27 C, 1.8 V | |
+| target_amplifier_supply | at most 365 uA | 248.1 uA | fs, 125 C, 1.98 V | 129.1 to 248.1 |
+| target_amplifier_power_down | at most 0.1 uA, tt only | 0.0021 uA | tt, 27 C, 1.8 V | |
+| target_a0_offset_sigma | sigma at most 0.5 mV | 3.52 mV, missed | 40 samples at tt, 27 C, 1.8 V | |
+| target_a1_offset_sigma | sigma at most 0.5 mV | 2.79 mV, missed | the same | |
+| target_a2_offset_sigma | sigma at most 1 mV | 6.59 mV, missed | the same | |
+| target_a0_offset | within 0.3 mV | -0.092 mV | ss, -40 C, 1.62 V | -0.092 to -0.024 |
+| target_a1_offset | within 0.3 mV | -0.082 mV | ss, -40 C, 1.62 V | -0.082 to -0.016 |
+| target_a2_offset | within 0.3 mV | -0.242 mV | fs, 125 C, 1.62 V | -0.242 to -0.062 |
+
+The supply current with PD high reaches 4.0 uA at fs, 125 C, 1.98 V, as the bench printed it at every point. An earlier run of the same configuration with CF of 1.5 pF took 61 s and 401 core-seconds in its spec stage for the 70 runs (30 points and 40 samples) on 8 cores, 5.7 core-seconds a run, while another signoff run shared the machine. `signoff sim signoff/vga6.toml amplifiers --schematic --corner tt --at temp=27 --at vdd=1.8`, run alone, took 14 s and 97 core-seconds for its 41 runs, 2.4 core-seconds a run. The amplifiers' share of CI is therefore 3 to 7 core-minutes, under the 10 of the issue.
+
+### Offset over mismatch
+
+Each attempt is one design of `cells/opamp.py`, run at 40 mismatch samples (`tt_mm`, seeds 1 to 40) at tt, 27 C, 1.8 V in scratch folders outside signoff, so its seeds differ from signoff's. Attempt 1 is the committed design.
+
+| Attempt | Change from attempt 1 | A0 sigma | A1 sigma | A2 sigma | What else moved |
+|---|---|---|---|---|---|
+| 1 | | 3.32 mV | 2.84 mV | 5.06 mV | every row but the DC gain of A0 and A2 at fs, 125 C, 1.62 V is met |
+| 2 | Folding sinks 4 x 16 um from their own diode, top devices 32 x 8 um, one unit of top current | 1.16 mV | 1.53 mV | 2.56 mV | A1's phase margin fell to 48.8 deg and its peaking rose to 2.3 dB, the supply current reached 216.5 uA at tt, and the DC gain fell to 51 dB at sf, 125 C, 1.62 V |
+| 3 | Attempt 2 with two units of top current | 1.16 mV | 1.55 mV | 2.62 mV | A1's phase margin fell to 44.0 deg, and the DC gain to 42 dB at sf, 125 C, 1.62 V |
+| 4 | Attempt 3 with the top devices of attempt 1 | 1.26 mV | 1.63 mV | 3.11 mV | A1's phase margin fell to 51.3 deg, the DC gain to 42 dB at sf, 125 C, 1.62 V, and the systematic offset reached -2.1 mV there |
+
+A sensitivity run of attempt 1 (A1's offset for a 1 mV shift of each device's gate, times that device's threshold sigma from a 40-device scratch run) puts 0.28 mV on each input device, 0.87 mV on each folding sink and 0.41 mV on each top device, 1.4 mV in all. The 40 samples give twice that, so the current-factor mismatch of the sinks and the top mirror adds as much again. Each of those devices carries the input pair's current, and its relative mismatch reaches the input multiplied by I over gm1, about 50 mV here. The input pair alone gives the plan's 0.4 mV. Long sinks (attempt 2) removed most of the threshold part, but their drain voltage then no longer fits under the NMOS output gate at 125 C, and long top devices put a pole at the mirror node inside A1's loop. The offset rows stay listed with attempt 1's figures until a first stage is found whose current sources are large and slow enough without those costs.
+
+### Cross-checks
+
+`tests/test_amplifier_checks.py` runs at tt, 27 C, 1.8 V. It printed, on 2026-12-25, with the committed sizes:
+
+| Check | Bench figure | Second figure | Held to | Result |
+|---|---|---|---|---|
+| A0 gain-bandwidth against gm/(2 pi Cc) | 16.65 MHz | 24.30 MHz (140.2 uS, 0.918 pF) | 25% | listed miss, ratio 0.685 |
+| A1 gain-bandwidth against gm/(2 pi Cc) | 17.41 MHz | 22.77 MHz (140.1 uS, 0.980 pF) | 25% | ratio 0.765 |
+| A2 gain-bandwidth against gm/(2 pi Cc) | 6.19 MHz | 7.20 MHz (44.3 uS, 0.980 pF) | 25% | ratio 0.860 |
+| A1 phase margin against a 2 mV step at the ladder input | 67.7 deg | 70.6 deg from 1.14% overshoot | 12 deg | pass |
+| Capacitance of A2's input at S, 5 MHz | 105.0 fF from the AC current | 96.3 fF from the device's capacitances and A2's loop gain | 30% | pass |
+
+A2's input therefore adds about 0.1 pF at S at the loop's crossover, not the 1 to 2.5 pF of the plan, and S carries about 5.7 pF in the bench. CF is sized for the plan's full 8.5 pF all the same. With 6.2 pF lumped on S in place of the bank's 3.4 pF, which adds the plan's 2.8 pF for A2's input, scratch runs of the bench outside signoff at all 30 points gave A1 a phase margin of 50.0 to 54.7 deg and up to 1.19 dB of peaking with CF of 1.5 pF, 54.7 to 59.2 deg and 0.47 dB with 2.0 pF, and 58.6 to 63.1 deg and 0.08 dB with 2.5 pF, which the bench now holds.
+
+A0 misses because its output stage of six fingers drives RF0 and the ladder's input, 5 kOhm, with a gain of only a few, so part of gm1 charges the gate nodes and not the Miller capacitors. A wider output stage would take A0 past its 55 uA share of the supply budget.
+
+### Bias reference
+
+`benches/studies/bias_reference.sp`, run once per corner outside signoff with IB0 into an nfet diode, printed these currents. The reference is a beta multiplier in weak inversion, so IB0 follows n Ut ln(8)/R.
+
+| Condition | IB0 at -40 C | at 27 C | at 125 C |
+|---|---|---|---|
+| tt, 1.8 V | 2.104 uA | 2.505 uA | 3.075 uA |
+| ss, ff, sf, fs at 1.8 V, least to greatest | 2.070 to 2.137 uA | 2.467 to 2.543 uA | 3.053 to 3.138 uA |
+| hh (resistor high), 1.8 V | 1.835 uA | 2.190 uA | 2.690 uA |
+| ll (resistor low), 1.8 V | 2.490 uA | 2.957 uA | 3.625 uA |
+
+Against 27 C the current is 0.84 at -40 C and 1.23 at 125 C at every corner, and 1.62 V to 1.98 V moves it by at most 1.15%. It moves less than a plain constant-gm core in strong inversion, whose 1/R^2 gives 1.35 at the low resistor corner against the 1.18 here, but it is not flatter in temperature. The amplifiers' input pairs sit in moderate inversion, and with a current that follows temperature this far their gain-bandwidth stays within 13.5 to 20 MHz. The cell itself draws 5.85 uA at tt, 27 C, 1.8 V, and its start-up brought the core up at all 30 points from a 10 us supply ramp and after PD fell. The resistor corners and the crossings were not run through the amplifier bench.
+
+### The signal path at two points
+
+`benches/studies/signal_path.sp` holds the whole schematic path at code 63 with the drawn switch bank, run as `signoff sim signoff/vga6.toml signal_path --schematic --corner CORNER --at temp=T --at vdd=V --samples 0`. Its supply current counts A1's 30 uA into RF and RC and the switch bank.
+
+| Point | -3 dB bandwidth | Peaking | Supply current | VOUT - VCM at VIN = VCM | Plan's macromodel |
+|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 4.73 MHz | 0 dB | 207.8 uA | -0.047 mV | 5.7 MHz, at most 0.8 dB |
+| ss, 125 C, 1.62 V | 5.28 MHz | 0 dB | 244.9 uA | +0.022 mV | 4.5 MHz at the slow crossing |
+
+Each run took 2 to 3 s and 2.8 to 3.5 core-seconds. The kit's ss corner keeps the resistors and capacitors nominal, so the second row is not the plan's slow crossing, which was not run. Neither point is under 2.4 MHz or over 1 dB, so the design goes on to layout unchanged. With CF of 1.5 pF the same two runs gave 6.21 and 7.14 MHz with at most 0.012 dB of peaking. CF is 2.5 pF so that A1's loop holds with the full 8.5 pF on S, which costs 1.5 to 1.9 MHz of bandwidth (Cross-checks, above). The plan estimated 5.7 MHz.
+
 ## Listed misses
 
 These cases fail and stay in the tests as expected failures, so that CI prints them without failing.
@@ -100,4 +186,4 @@ These cases fail and stay in the tests as expected failures, so that CI prints t
 |---|---|---|---|
 | `tests/test_linearity.py::test_worked_example_inl_3_as_printed` | INL[3] = 0.0625 LSB, as "ADC - Static Parameters" prints it for the hits 14, 18, 15, 17, 17, 15 | -0.0625 LSB | The document defines INL as the running sum of DNL, and its own DNL values -0.125, +0.125 and -0.0625 LSB sum to -0.0625 LSB at code 3. The library follows the definition, and DNL[1] = -0.125 LSB and INL[2] = 0 match the document. The hand calculation is in the test and in the row `luflad:linearity:histogram_example` of `signoff/pending`. |
 | `tests/test_r2r_ladder_extracted.py::test_currents_within_schematic_bound` | every leg current within 0.2% of the schematic's | -0.29% on the MSB leg | The bound dates from the capacitance-only extraction, which had no wire resistance. With the resistance that the ladder's sign-off now extracts, Magic's contact heads alone, which are the same on every unit, put each leg 0.13 to 0.21% under the schematic, and the route adds up to 0.14%. The test prints that split. The shift is nearly common to all legs, so DNL and INL stay within 0.01 LSB. |
-
+| `tests/test_amplifier_checks.py::test_gbw_against_gm_over_cc[a0]` | A0's gain-bandwidth within 25% of gm/(2 pi Cc) | ratio 0.685 | A0's output stage drives 5 kOhm with a low gain, so part of gm1 does not reach the Miller capacitors (Amplifiers and bias, above) |
