@@ -413,7 +413,7 @@ def test_capacitance_of_a2_input_at_s(tmp_path, ngspice):
     hand = fixed + (gate - fixed) * (1 / (2 * (1 + loop))).real
     print(f"T at {DRIVE_FREQUENCY / 1e6:g} MHz {loop.real:+.4f} {loop.imag:+.4f}j; gate {gate * 1e15:.2f} fF, "
           f"of which {fixed * 1e15:.2f} fF fixed; C at S {measured * 1e15:.2f} fF measured, "
-          f"{hand * 1e15:.2f} fF by hand")
+          f"{hand * 1e15:.2f} fF from the device capacitances and T")
     assert capacitance_agrees(measured, hand)
 
 
