@@ -14,7 +14,7 @@ Each row is one run of `.ci/run` in a fresh clone of the named commit, with a co
 
 The thread setting changed nothing that these runs can show, because the ngspice processes that signoff starts already ran one thread each. signoff gives ngspice its own `.spiceinit` through SPICE_USERINIT_DIR (`build/signoff/vga6/spice/.spiceinit`), whose first line is `set num_threads=1`, and `.ci/run` exports OMP_NUM_THREADS=1. Three ngspice processes, one of each CI run, were looked at in `/proc` while they ran, and each had one thread. The setting stays, so that the configuration does not rest on signoff's own default. The cost of idle threads shows only when ngspice is started directly in a copy of a run folder, without that environment, as in the next table.
 
-A fourth run, of 872843c (the amplifiers, the bias and their 21 target rows), was made on all 8 cores of the machine, not on 2, as `env -u HOME CI=true /usr/bin/time -f "%e %U %S" bash .ci/run` in a fresh clone. It took 498 s and 2854 core-seconds, with 127 s of tests (516 passed, 3 listed misses) and 346 s of sign-off's spec stage, and ended `SIGNOFF OPEN`. At 2 cores that is about 24 minutes of CPU a core.
+A fourth run, of 872843c (the amplifiers, the bias and their 21 target rows), was made on all 8 cores of the machine, not on 2, as `env -u HOME CI=true /usr/bin/time -f "%e %U %S" bash .ci/run` in a fresh clone. It took 498 s and 2854 core-seconds, with 127 s of tests (516 passed, 3 listed misses) and 346 s of sign-off's spec stage, and ended `SIGNOFF OPEN`. Spread over 2 cores, that CPU time alone is 24 minutes, against the ceiling of 75.
 
 The DC sweep took the spec stage from 1797 s to 1308 s. The tests grew by 80 s, nearly all of it `tests/test_switch_ladder_forms.py`. CI now takes 46 core-minutes, 24 minutes on 2 cores, against the plan's ceiling of 75 minutes.
 
