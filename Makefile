@@ -67,14 +67,20 @@ signoff: venv layout netlists
 test: venv layout netlists
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -v -s
 
-# Plan studies on the extracted ladder, at tt and 27 C; not run by CI.
+# Plan studies on the extracted ladder, at tt and 27 C, and of the kit's pair mismatch; not run by CI.
 STUDY := build/studies/power_down_path
+PAIRS := build/studies/pair_mismatch
 studies: venv extract
 	rm -rf $(STUDY) && mkdir -p $(STUDY)
 	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > $(STUDY)/models.spice
 	echo "set num_threads=1" > $(STUDY)/.spiceinit
 	cp benches/studies/power_down_path.sp build/extracted/r2r_ladder.spice $(STUDY)/
 	cd $(STUDY) && ngspice -b power_down_path.sp | tee power_down_path.txt | grep "vin ="
+	rm -rf $(PAIRS) && mkdir -p $(PAIRS)
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt_mm" > $(PAIRS)/models.spice
+	echo "set num_threads=1" > $(PAIRS)/.spiceinit
+	$(PYTHON) benches/studies/pair_mismatch.py --out $(PAIRS)/pair_mismatch.sp
+	cd $(PAIRS) && ngspice -b pair_mismatch.sp | tee pair_mismatch.txt | grep "sigma_mv ="
 
 # Copy the locked specification in; for working only, never from CI.
 lock:

@@ -38,7 +38,7 @@ RESISTANCE = 27.4e3             # ohm, one unit, sets 2.5 uA at tt, 27 C
 
 
 def device(name, drain, gate, source, body, key):
-    return schematic.transistor(name, drain, gate, source, body, SIZES[key])
+    return schematic.transistor(name, drain, gate, source, body, SIZES[key], mult=True)
 
 
 def render():

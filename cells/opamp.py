@@ -3,6 +3,7 @@
 
 import argparse
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from luflad import schematic
@@ -22,41 +23,47 @@ class Amplifier:
     input: Size                 # each device of the input pair
     well: str                   # the input pair's body: VDD, or tail for the common source
     tail: int
-    sink: int                   # each folding sink, half the tail plus the top current
-    top: int                    # each top current, which also feeds a floating pair
-    output: int                 # output fingers against one replica finger
+    sink: int                   # each folding sink: half the tail plus one unit for the top branch
+    top: int                    # fingers of each top device and of its cascode
+    output: int                 # output fingers, each at 1.2 to 1.7 units at tt
     miller: float               # um, side of each of the two square MIM capacitors
     nulling: int                # resistor units in series with each MIM capacitor
 
 
 # Devices shared by every size
 SHARED = {
-    "unit_n": Size("nfet_01v8", 4.0, 2.0),
+    # Long NMOS units, so that the folding sinks add little offset
+    "unit_n": Size("nfet_01v8", 8.0, 8.0),
+    "half_n": Size("nfet_01v8", 8.0, 16.0),
     "unit_p": Size("pfet_01v8", 8.0, 2.0),
+    "half_p": Size("pfet_01v8", 8.0, 4.0),
     "cascode_n": Size("nfet_01v8", 8.0, 0.5),
-    "cascode_gate_n": Size("nfet_01v8", 1.0, 4.0),
+    "cascode_gate_n": Size("nfet_01v8", 1.0, 10.0),
     "top": Size("pfet_01v8", 16.0, 2.0),
     "cascode_p": Size("pfet_01v8", 8.0, 0.5),
     "floating_p": Size("pfet_01v8_lvt", 32.0, 1.0),
     "floating_n": Size("nfet_01v8_lvt", 2.0, 1.0),
-    "output_p": Size("pfet_01v8_lvt", 4.0, 1.0),
+    "output_p": Size("pfet_01v8_lvt", 2.0, 0.5),
     "output_n": Size("nfet_01v8_lvt", 5.0, 0.5),
+    # Narrower replicas of one output finger, so that each finger carries more than its stack
+    "replica_p": Size("pfet_01v8_lvt", 0.7, 0.5),
+    "replica_n": Size("nfet_01v8_lvt", 1.8, 0.5),
     "switch_n": Size("nfet_01v8", 0.42, 0.5),
     "switch_p": Size("pfet_01v8", 0.84, 0.5),
     "inverter_n": Size("nfet_01v8", 0.42, 0.15),
     "inverter_p": Size("pfet_01v8", 0.84, 0.15),
 }
-CASCODE_GATE_UNITS = 4          # resistor units that set the top devices' drain voltage
+CASCODE_GATE_UNITS = 6          # resistor units that set the top devices' drain voltage
 
 SIZES = {
     # Input devices of about 950 um2 each, from the offset budget
-    "opamp_a0": Amplifier(Size("pfet_01v8_lvt", 60.0, 2.0, 8), "VDD", tail=6, sink=5, top=2, output=6,
+    "opamp_a0": Amplifier(Size("pfet_01v8_lvt", 60.0, 2.0, 8), "VDD", tail=6, sink=4, top=2, output=8,
                           miller=15.0, nulling=1),
-    "opamp_a1": Amplifier(Size("pfet_01v8_lvt", 60.0, 2.0, 8), "VDD", tail=6, sink=5, top=2, output=16,
-                          miller=15.5, nulling=1),
+    "opamp_a1": Amplifier(Size("pfet_01v8_lvt", 60.0, 2.0, 8), "VDD", tail=6, sink=4, top=2, output=13,
+                          miller=15.5, nulling=2),
     # A quarter of the area, the well on the common source so that less of it loads S
-    "opamp_a2": Amplifier(Size("pfet_01v8_lvt", 15.0, 2.0, 8), "tail", tail=2, sink=3, top=2, output=4,
-                          miller=15.5, nulling=1),
+    "opamp_a2": Amplifier(Size("pfet_01v8_lvt", 15.0, 2.0, 8), "tail", tail=2, sink=2, top=2, output=4,
+                          miller=15.5, nulling=2),
 }
 
 
@@ -74,7 +81,10 @@ def resistor_chain(name, first, last, units):
 
 def render(name):
     size = SIZES[name]
-    t = schematic.transistor
+    # The top branch carries one unit, half through each floating device, as the half-unit stacks assume
+    if 2 * size.sink - size.tail != 2:
+        raise ValueError(f"{name}: sink {size.sink} must be half the tail {size.tail} plus one unit")
+    t = partial(schematic.transistor, mult=True)
 
     def unit(device, drain, gate, source, body, key, fingers=1):
         return t(device, drain, gate, source, body, scaled(key, fingers))
@@ -89,10 +99,10 @@ def render(name):
              unit("bias_n", "IBIAS", "IBIAS", "VSS", "VSS", "unit_n"),
              unit("bias_p_sink", "bias_p", "IBIAS", "VSS", "VSS", "unit_n"),
              unit("bias_p", "bias_p", "bias_p", "VDD", "VDD", "unit_p"),
-             unit("cascode_n_source", "cascode_n", "bias_p", "VDD", "VDD", "unit_p"),
+             unit("cascode_n_source", "cascode_n", "bias_p", "VDD", "VDD", "half_p"),
              unit("cascode_n_diode", "cascode_n", "cascode_n", "VSS", "VSS", "cascode_gate_n"),
              "* PMOS cascode gate, a resistor drop above a replica of the cascode",
-             unit("cascode_p_sink", "cascode_p", "IBIAS", "VSS", "VSS", "unit_n"),
+             unit("cascode_p_sink", "cascode_p", "IBIAS", "VSS", "VSS", "half_n"),
              unit("cascode_p_diode", "cascode_p", "cascode_p", "cascode_p_drop", "VDD", "cascode_p")]
     lines += resistor_chain("cascode_p_resistor", "VDD", "cascode_p_drop", CASCODE_GATE_UNITS)
     lines += ["* input pair",
@@ -114,13 +124,13 @@ def render(name):
               unit("floating_mirror_n", "mirror_high", "class_ab_n", "mirror_low", "VSS", "floating_n"),
               unit("class_ab_p", "gate_n", "class_ab_p", "gate_p", "gate_p", "floating_p"),
               unit("class_ab_n", "gate_p", "class_ab_n", "gate_n", "VSS", "floating_n"),
-              "* class-AB gate stacks, each a replica of one output finger and of a floating device",
-              unit("stack_p_output", "stack_p", "stack_p", "VDD", "VDD", "output_p"),
+              "* class-AB gate stacks at half a unit, each a narrower replica of an output finger over a floating device",
+              unit("stack_p_output", "stack_p", "stack_p", "VDD", "VDD", "replica_p"),
               unit("stack_p_floating", "class_ab_p", "class_ab_p", "stack_p", "stack_p", "floating_p"),
-              unit("stack_p_sink", "class_ab_p", "IBIAS", "VSS", "VSS", "unit_n"),
-              unit("stack_n_output", "stack_n", "stack_n", "VSS", "VSS", "output_n"),
+              unit("stack_p_sink", "class_ab_p", "IBIAS", "VSS", "VSS", "half_n"),
+              unit("stack_n_output", "stack_n", "stack_n", "VSS", "VSS", "replica_n"),
               unit("stack_n_floating", "class_ab_n", "class_ab_n", "stack_n", "VSS", "floating_n"),
-              unit("stack_n_source", "class_ab_n", "bias_p", "VDD", "VDD", "unit_p"),
+              unit("stack_n_source", "class_ab_n", "bias_p", "VDD", "VDD", "half_p"),
               "* output stage",
               unit("output_p", "OUT", "gate_p", "VDD", "VDD", "output_p", size.output),
               unit("output_n", "OUT", "gate_n", "VSS", "VSS", "output_n", size.output),

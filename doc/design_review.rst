@@ -5,7 +5,7 @@ VGA6 scales a signal around VCM by code/64 with a current-mode R-2R ladder whose
 
 Rows DR-1 to DR-10 come from the first review of the plan. Rows DR-11 to DR-15 come from a second review, which read the plan and the specification without simulating. Each of those was checked here by the shortest calculation or simulation that would show it, and all five held for the plan. Rows DR-16 to DR-18 come from a third review of the plan as changed by DR-11 to DR-15, made by one reviewer given only the requirements and the changed plan. DR-16 set R = 10 kOhm, and the ladder is now built at that value.
 
-Where a row's covering test is not built yet, it names the open issue whose part will carry it, or says that no open issue builds that part yet. Row B-1 was found here, while the ladder was redrawn, and is not part of the plan's reviews. Rows S-1 to S-6 come from a review of the drawn switch bank by one reviewer given the cell's requirements, its sources and its extracted netlist, who simulated copies of the extracted cell at all 30 points. Rows M-1 to M-4 and R4-1 to R4-3 come from the fourth review of the plan, made after the ladder and the switch bank were drawn and measured.
+Where a row's covering test is not built yet, it names the open issue whose part will carry it, or says that no open issue builds that part yet. Row B-1 was found here, while the ladder was redrawn, and is not part of the plan's reviews. Rows S-1 to S-6 come from a review of the drawn switch bank by one reviewer given the cell's requirements, its sources and its extracted netlist, who simulated copies of the extracted cell at all 30 points. Rows M-1 to M-4 and R4-1 to R4-3 come from the fourth review of the plan, made after the ladder and the switch bank were drawn and measured. Rows R5-1 to R5-10 come from a review of the changed amplifier design at schematic level.
 
 Findings
 --------
@@ -73,7 +73,7 @@ Findings
      - The typical current cap of 280 uA allows 280 x 1.7 = 476 uA at ss, 125 C, 1.98 V with the resistors low, past the 400 uA limit, and no crossing runs ss with passives low.
      - high
      - Hold the bias-derived typical total under 200 uA, so that with A1's 30 uA of DC into RF and RC (about 35 uA with the resistors low, DR-16) the worst case is 1.7 x 200 + 35 = 375 uA. Add ss, 125 C, 1.98 V with passives low to the crossings.
-     - Held by the arithmetic above. The amplifiers and the bias hold it on the schematic, 177.8 uA at tt, 27 C, 1.8 V and at most 248.1 uA over the 30 points (``target_amplifier_supply_typical``, ``target_amplifier_supply``, ``doc/runs.md``). Not built yet: ``vga6:spec:supply_current`` and ``luflad:corners:crossings``, whose reasons carry the rule.
+     - Held by the arithmetic above. The amplifiers and the bias hold it on the schematic, 173.4 uA at tt, 27 C, 1.8 V and at most 252.4 uA over the 30 points (``target_amplifier_supply_typical``, ``target_amplifier_supply``, ``doc/runs.md``). Not built yet: ``vga6:spec:supply_current`` and ``luflad:corners:crossings``, whose reasons carry the rule.
    * - DR-12
      - If vos_mv is printed as a magnitude, mean + 3 sigma is taken over a folded distribution. A zero-mean offset of 3.7 mV sigma (11.1 mV at 3 sigma) folds to a mean of 2.95 mV and a sigma of 2.23 mV, and passes at 9.6 mV.
      - high
@@ -214,9 +214,74 @@ Rows M-1 to M-4 came from measurements of the drawn ladder and switch bank, and 
      - A2's input also sits on S, so S carries 7.5 to 8.5 pF, and a CF sized for 6 pF peaks by 1.35 to 1.7 dB.
      - medium
      - A2's input devices are a quarter of the others' area with their well tied to their source, and CF is sized for 8.5 pF.
-     - ``target_a1_phase_margin`` and ``target_a1_peaking`` hold A1's loop on the schematic with the bank's 3.4 pF and both amplifiers' inputs at S, and ``tests/test_amplifier_checks.py`` measures A2's input at S at 5 MHz as 105 fF, far less than the 1 to 2.5 pF estimated, because its well sits on its source (``doc/runs.md``). Not built yet: ``vga6:spec:gain_peaking`` and ``vga6:spec:bandwidth``.
+     - ``target_a1_phase_margin`` and ``target_a1_peaking`` hold A1's loop on the schematic with the bank's 3.4 pF and both amplifiers' inputs at S, and ``tests/test_amplifier_checks.py`` measures A2's input at S at 5 MHz as 112 fF, far less than the 1 to 2.5 pF estimated, because its well sits on its source (``doc/runs.md``). Not built yet: ``vga6:spec:gain_peaking`` and ``vga6:spec:bandwidth``.
    * - R4-3
      - startup clears power-down once and never sets it through the port, so a power-down latch that cannot be written to 1 passes serial_load.
      - low
      - After the four words, startup loads code 0 with power-down set and checks PDL and VOUT.
      - Not built yet: no open issue builds the startup bench. ``vga6:spec:serial_load`` holds it open.
+
+Review of the amplifier change
+------------------------------
+
+Rows R5-1 to R5-10 come from one reviewer given only the requirements of the amplifier part, the locked tables, the plan with its earlier findings, and a note of the change: the supply split of 13.4, 61.1, 65.0 and 33.9 uA for the bias, A0, A1 and A2 against the plan's 20, 55, 70 and 35 uA, one unit in the top branch, half-unit class-AB stacks with narrower replicas, 8/8 um NMOS units, PMOS output fingers of 2/0.5 um, the kit's mismatch against m=, and the offset figures. The reviewer checked some rows with small simulations of their own, named in each row. Every run named here without a test is in ``doc/runs.md`` (Amplifiers and bias).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 25 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R5-1
+     - The kit gives pfet_01v8_lvt 10.89 mV um, so a pair of 960 um2 devices alone has 0.497 mV of sigma and A2's pair 0.99 mV. The offset rows' limits leave nothing for the other devices, which add 0.3 to 0.9 mV. The reviewer's sum with the plan's gains puts 2.68 mV of sigma on VOUT at code 63, against 2.266 mV in the note. Checked by the reviewer from the model file and by calculation.
+     - high
+     - Not fixed: larger input pairs load S and S0, and larger current sources need more current in the fold's cascodes. The three offset-sigma rows stay listed with signoff's figures, 0.629, 0.571 and 1.435 mV. The NMOS units are 8/8 um, which took the sinks' share from 1.1 mV to 0.31 mV.
+     - ``benches/studies/pair_mismatch.py`` measures the pairs alone, 0.45 and 0.81 mV over four runs of 40 samples, so the rest of A0 and A1 must stay under 0.22 mV. Attempt 6, with larger sinks and top devices, reached 0.51 and 0.54 mV but took A0's and A1's phase margin to 45 and 48 deg. ``target_a0_offset_sigma``, ``target_a1_offset_sigma`` and ``target_a2_offset_sigma`` print the amplifiers' figures, listed in ``signoff/pending``. The scratch samples put 2.60 mV on VOUT at code 63. Not built yet: ``vga6:spec:output_offset`` on the block.
+   * - R5-2
+     - The PMOS finger of 2/0.5 um has a lower source-gate voltage than 4/1 um at the same current, 0.300 against 0.368 V at fs, 125 C, so the top device and its cascode may not both saturate under the output PMOS gate. From the reviewer's run of the two devices.
+     - high
+     - Not changed: each 2/0.5 um finger carries more current than the old 4/1 um finger did. The top devices' drop is six units at half a unit of current. Output fingers of 2/1 and 3/1 um, tried with one nulling unit, took the gain-bandwidth ratio of A0 to 0.73 and A2's phase margin to 52.3 deg.
+     - The headroom run at the 30 points: the output PMOS cascode of A0 and A2 keeps 17 mV over VDSAT at fs, 125 C, 1.62 V, and the DC gain row still reads 78.7 dB there (``target_a2_dc_gain``). The mirror branch's floating source runs in triode at ss, -40 C, 1.62 V; the systematic-offset rows (``target_a0_offset`` to ``target_a2_offset``) stay within 0.13 mV at every point.
+   * - R5-3
+     - The LVT output PMOS of L = 0.5 um leaks with its gate clamped to VDD: 12.9 uA with PD high at fs, 125 C, 1.98 V, against the block's stretch row of 1 uA (it was 4.0 uA with the 4/1 um fingers). The reviewer's run gave 10.5 uA for 25 such fingers.
+     - medium
+     - Not fixed. A pfet_01v8 header in each output source, off with PD, is the fix to weigh when the block's power-down is built. Fingers of L = 1 um gave 3.2 uA but cost the rows of R5-2.
+     - ``target_amplifier_power_down`` holds 0.011 uA at tt, 27 C, and the bench prints the figure at every point. Not built yet: the block's stretch row ``supply_current_power_down``.
+   * - R5-4
+     - The bias current moves from 0.72 to 1.46 times typical over the 30 points, and the resistor's low corner adds 1.38 times, so the supply budget's factor is 2.0, not 1.7. From the kit's resistor corner, by calculation.
+     - medium
+     - Keep the typical bias-derived total near 180 uA (173.4 uA now) and run the crossings.
+     - The crossing run: fs and ss with the passives low at 125 C, 1.98 V gave 290.3 and 279.0 uA in the cells and 33.2 and 33.8 uA into RF, under the 365 uA row and the block's 400 uA. Not built yet: ``luflad:corners:crossings`` and ``vga6:spec:supply_current`` on the block, and the bias cell's own spread rows (issue 17).
+   * - R5-5
+     - The least gain-bandwidth is at ff, -40 C, 1.62 V. With the passives high it would fall to about 11 MHz for A0 and A1 and 4 MHz for A2. By calculation.
+     - medium
+     - None for the rows, which the plan sets at the 30 points with nominal passives. The plan's slow crossing already takes the gain-bandwidth 21% lower.
+     - The crossing run: ff with the passives high at -40 C, 1.62 V gave 12.47, 12.13 and 4.44 MHz, with 67 deg of phase margin or more and a path bandwidth of 3.52 MHz, above the block's 2 MHz. Not built yet: ``vga6:spec:bandwidth`` at the crossings (``luflad:corners:crossings``).
+   * - R5-6
+     - With one unit in the fold cascode, the fold node's pole is 24 to 61 MHz, and the schematic left A1 and A2 only 2.8 and 3.5 deg above 55 deg for layout. From the reviewer's AC run of a fold node.
+     - medium
+     - A1 and A2 take a second 20 kOhm nulling unit, whose left-half-plane zero lifts the margins without moving the gain-bandwidth. The least margins are now 61.7, 69.7 and 72.3 deg, and the path bandwidth fell from 5.80 to 4.96 MHz at tt.
+     - ``target_a0_phase_margin``, ``target_a1_phase_margin`` and ``target_a2_phase_margin`` at the 30 points on the schematic, and ``tests/test_amplifier_checks.py::test_phase_margin_against_step_overshoot``. The schematics carry the drawn diffusion areas. Not built yet: the same rows on the extracted cells (issue 16).
+   * - R5-7
+     - The kit scales its mismatch by 1/sqrt(mult), and m= does not set mult, so every cell written with m= alone carries one finger's mismatch. The reviewer's run: 0.900 mV for m=16, 0.225 mV for m=16 mult=16.
+     - medium
+     - The amplifiers and the bias write mult= equal to m=. The switch bank and the MOSFET examples are left as signed off, written with m= alone, so their mismatch samples overstate the switches' mismatch; the rows met on them stay met. The RC extraction of the switch bank writes one device a finger without m=.
+     - ``tests/test_amplifier_checks.py::test_fingers_carry_their_mismatch`` on the four cells and ``test_finger_reader`` on made-up lines. ``benches/studies/pair_mismatch.py`` shows the effect, 0.80 mV for m=16 against 0.22 mV for 16 instances. Not built yet: the switchbank generator (``luflad:primitives:switchbank``) writes mult=.
+   * - R5-8
+     - The quiescent current rests on narrow replicas and on a top branch that is the difference of two larger currents, so it moves with corner and mismatch. The reviewer's runs gave 0.81 to 1.39 of the width ratio for the replicas and 15 to 18% of sigma for one finger.
+     - low
+     - Not changed; the rows hold at the 30 points.
+     - The quiescent run: the output NMOS current moves from 0.58 to 1.73 of its tt value over the 30 points, with 10 to 14.5% of sigma over 40 samples and no sample under 0.78 of tt. Not built yet: ``vga6:spec:thd``, whose runs are to print the least output-device current.
+   * - R5-9
+     - The 960 um2 input devices and 64 um2 NMOS units exceed the plan's cell estimate of 45 x 45 um. Reading only.
+     - low
+     - Re-estimate the cells' area when they are drawn.
+     - Not built yet: issue 16 draws the amplifiers and prints their area.
+   * - R5-10
+     - A2's offset of 1.4 mV adds about 0.07 LSB of DNL sigma at code 31 to 32, more than the plan's 0.05 LSB. By calculation.
+     - low
+     - None; the reviewer's estimate keeps the DNL row within its limit.
+     - Not built yet: ``vga6:spec:gain_step_dnl_mismatch`` on the block.

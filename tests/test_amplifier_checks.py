@@ -1,9 +1,10 @@
 # Amplifier checks
 
+import importlib.util
 import math
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -247,14 +248,7 @@ def bench(tmp_path_factory, ngspice):
     return read_figures(output, names)
 
 
-def gbw_miss(reason):
-    return pytest.mark.xfail(strict=True, reason=f"listed miss: {reason}")
-
-
-@pytest.mark.parametrize("amplifier", [
-    pytest.param("a0", marks=gbw_miss("A0's GBW is 16.65 MHz against gm/(2 pi Cc) = 24.30 MHz "
-                                      "(140.15 uS, 0.918 pF), 31% low")),
-    "a1", "a2"])
+@pytest.mark.parametrize("amplifier", AMPLIFIERS)
 def test_gbw_against_gm_over_cc(bench, amplifier):
     gm, miller = bench[f"{amplifier}_input_gm"], bench[f"{amplifier}_miller_pf"] * 1e-12
     expected = gm / (2 * math.pi * miller) / 1e6
@@ -415,6 +409,64 @@ def test_capacitance_of_a2_input_at_s(tmp_path, ngspice):
           f"of which {fixed * 1e15:.2f} fF fixed; C at S {measured * 1e15:.2f} fF measured, "
           f"{hand * 1e15:.2f} fF from the device capacitances and T")
     assert capacitance_agrees(measured, hand)
+
+
+# Fingers and the kit's mismatch
+
+FINGERED = ["bias", "opamp_a0", "opamp_a1", "opamp_a2"]
+
+
+def finger_errors(lines):
+    """Kit MOSFET lines whose m= is not repeated by mult=; the kit scales its mismatch by mult only."""
+    errors = []
+    for line in lines:
+        fields = line.split()
+        if not fields or not fields[0].startswith("x") or "fet_01v8" not in line:
+            continue
+        values = dict(field.split("=", 1) for field in fields if "=" in field)
+        fingers, mult = values.get("m", "1"), values.get("mult", "1")
+        if not (fingers.isdigit() and mult.isdigit()) or fingers != mult:
+            errors.append(line)
+    return errors
+
+
+@pytest.mark.parametrize("cell", FINGERED)
+def test_fingers_carry_their_mismatch(cell):
+    lines = (ROOT / "cells" / f"{cell}.spice").read_text().splitlines()
+    fingered = [line for line in lines if " m=" in line]
+    print(f"{cell}: {len(fingered)} devices of several fingers")
+    assert fingered and not finger_errors(lines)
+
+
+@pytest.mark.parametrize("line, refused", [
+    ("xa d g s b sky130_fd_pr__nfet_01v8 w=8 l=8 m=4 mult=4", False),
+    ("xa d g s b sky130_fd_pr__nfet_01v8 w=8 l=8", False),
+    ("xa d g s b sky130_fd_pr__nfet_01v8 w=8 l=8 m=4", True),
+    ("xa d g s b sky130_fd_pr__pfet_01v8_lvt w=8 l=8 m=4 mult=3", True),
+    ("xa d g s b sky130_fd_pr__pfet_01v8_lvt w=8 l=8 m=four mult=four", True),
+])
+def test_finger_reader(line, refused):
+    assert bool(finger_errors([line])) == refused
+
+
+# Generator sizes
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("opamp", ROOT / "cells" / "opamp.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("sink, refused", [(4, False), (5, True), (3, True)])
+def test_top_branch_of_one_unit(sink, refused, monkeypatch):
+    generator = load_generator()
+    monkeypatch.setitem(generator.SIZES, "opamp_a0", replace(generator.SIZES["opamp_a0"], sink=sink))
+    if refused:
+        with pytest.raises(ValueError, match="plus one unit"):
+            generator.render("opamp_a0")
+    else:
+        assert ".ends opamp_a0" in generator.render("opamp_a0")
 
 
 # Readers on made-up inputs

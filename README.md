@@ -54,7 +54,7 @@ The state below is that of the sign-off run of the last CI run recorded in `doc/
 |---|---|---|
 | Block rows of `signoff/vga6.limits.toml` (12 binding, 3 stretch) | none | all 12 binding rows, as the block and its `static`, `thd` and `startup` benches are not built |
 | Primitive rows of `signoff/primitives.limits.toml` | none | all 5, as the generators at three parameter sets are not built |
-| The project's own `target_...` rows of the amplifiers and the bias in `signoff/vga6.toml` (21) | 16 on the schematic | all 21 on the layout, which is not drawn. On the schematic, the DC gain of A0 and A2 (69.1 dB at fs, 125 C, 1.62 V against 70 dB) and the offset sigma of all three amplifiers (2.8 to 6.6 mV against 0.5 and 1 mV) are listed misses |
+| The project's own `target_...` rows of the amplifiers and the bias in `signoff/vga6.toml` (21) | 18 on the schematic | all 21 on the layout, which is not drawn. On the schematic, the offset sigma of the three amplifiers (0.63, 0.57 and 1.44 mV against 0.5, 0.5 and 1 mV) is a listed miss, because the input pairs alone are at those limits |
 | The project's own `target_...` rows of the switch bank and ladder in `signoff/vga6.toml` | 6 of 7 | none. The seventh, `target_switch_s_capacitance`, is a stretch row that gates nothing, and reads five to six times the plan's 0.6 pF (row S-1 of `doc/design_review.rst`) |
 
 The figures of each row, at all its points, and the run that made them are in `doc/runs.md`.

@@ -46,7 +46,7 @@ The sweep did not help where every point falls back to gmin stepping. At sf, -40
 | The switch bank's bench tests: the post script's cases, and one ngspice run of each bench on the schematics at tt, 27 C, 1.8 V. One run, made on 2026-12-25 | `OPENBLAS_NUM_THREADS=1 taskset -c 5 /usr/bin/time .venv/bin/python -m pytest -q tests/test_switch_bench.py` | 9.5 s | 9.4 |
 | The test of the switch ladder bench's two forms: `signoff extract` of the ladder and the bank, and both forms at tt, 27 C, 1.62 V and at one mismatch sample. One run, made on 2026-12-25 | `OPENBLAS_NUM_THREADS=1 taskset -c 5 /usr/bin/time .venv/bin/python -m pytest -q tests/test_switch_ladder_forms.py` | 80.9 s | 80.5 |
 | One `switch_ron` run: a bank alone, 13 operating points | `/usr/bin/time ngspice -b run.sp` in a copy of the sign-off run folder of tt, 27 C, 1.62 V, three runs sharing one core | | 4.3 |
-| The bias and amplifier tests: four bias runs, the bench at tt, 27 C, 1.8 V with its cross-checks, and the known loops. One run, made on 2026-12-25 while other runs shared the machine | `OPENBLAS_NUM_THREADS=1 /usr/bin/time .venv/bin/python -m pytest -q tests/test_bias.py tests/test_amplifier_checks.py` | 26.4 s | 26.4 |
+| The bias and amplifier tests: four bias runs, the bench at tt, 27 C, 1.8 V with its cross-checks, the known loops, the finger and generator cases, and the pair study's writer with one quick run. One run, made on 2026-12-25 | `OPENBLAS_NUM_THREADS=1 /usr/bin/time .venv/bin/python -m pytest -q tests/test_bias.py tests/test_amplifier_checks.py tests/test_pair_mismatch_study.py` | 37.4 s | 37.4 |
 | Making `.venv` from the pins, with pip's cache off | `/usr/bin/time make venv`, with `.venv` renamed so that it is made anew | 14.8 s | 14.3 |
 | One ngspice process that only loads the kit's models (`.lib` of `libs.tech/combined/sky130.lib.spice`, section tt, one resistor, no analysis) | `/usr/bin/time ngspice -b benches/model_load.sp`, run in a folder that holds its `models.spice` and a `.spiceinit` with `set num_threads=1` | 3.5 s | 3.5 |
 
@@ -103,42 +103,61 @@ Each row is one `target_...` row of `signoff/vga6.toml`, as `signoff run` judged
 
 | Row | Bound | Worst | At | Range over its points |
 |---|---|---|---|---|
-| target_a0_gbw_typical | at least 14 MHz, tt only | 16.67 MHz | tt, 27 C, 1.8 V | |
-| target_a0_gbw | at least 13 MHz | 13.56 MHz | sf, -40 C, 1.62 V | 13.56 to 19.68 |
-| target_a1_gbw_typical | at least 14 MHz, tt only | 17.41 MHz | tt, 27 C, 1.8 V | |
-| target_a1_gbw | at least 13 MHz | 15.20 MHz | ff, -40 C, 1.62 V | 15.20 to 20.05 |
-| target_a2_gbw | at least 5 MHz | 5.46 MHz | sf, -40 C, 1.62 V | 5.46 to 6.95 |
-| target_a0_phase_margin | at least 55 deg | 67.3 deg | ss, 125 C, 1.62 V | 67.3 to 73.9 |
-| target_a1_phase_margin | at least 55 deg | 64.2 deg | ss, 125 C, 1.62 V | 64.2 to 70.2 |
-| target_a2_phase_margin | at least 55 deg | 58.2 deg | ss, 125 C, 1.62 V | 58.2 to 64.7 |
+| target_a0_gbw_typical | at least 14 MHz, tt only | 18.61 MHz | tt, 27 C, 1.8 V | |
+| target_a0_gbw | at least 13 MHz | 15.96 MHz | ff, -40 C, 1.62 V | 15.96 to 21.53 |
+| target_a1_gbw_typical | at least 14 MHz, tt only | 17.88 MHz | tt, 27 C, 1.8 V | |
+| target_a1_gbw | at least 13 MHz | 15.64 MHz | ff, -40 C, 1.62 V | 15.64 to 20.57 |
+| target_a2_gbw | at least 5 MHz | 5.69 MHz | ff, -40 C, 1.62 V | 5.69 to 7.10 |
+| target_a0_phase_margin | at least 55 deg | 61.7 deg | sf, 125 C, 1.62 V | 61.7 to 66.6 |
+| target_a1_phase_margin | at least 55 deg | 69.7 deg | ff, -40 C, 1.62 V | 69.7 to 76.8 |
+| target_a2_phase_margin | at least 55 deg | 72.3 deg | ff, -40 C, 1.62 V | 72.3 to 80.0 |
 | target_a1_peaking | at most 1 dB | 0 dB | every point | 0 at all 30 |
-| target_a0_dc_gain | at least 70 dB | 69.06 dB, missed | fs, 125 C, 1.62 V | 69.06 to 80.56 |
-| target_a1_dc_gain | at least 70 dB | 77.80 dB | fs, 125 C, 1.62 V | 77.80 to 91.61 |
-| target_a2_dc_gain | at least 70 dB | 69.13 dB, missed | fs, 125 C, 1.62 V | 69.13 to 84.02 |
-| target_amplifier_supply_typical | at most 180 uA, tt only | 177.8 uA | tt, 27 C, 1.8 V | |
-| target_amplifier_supply | at most 365 uA | 248.1 uA | fs, 125 C, 1.98 V | 129.1 to 248.1 |
-| target_amplifier_power_down | at most 0.1 uA, tt only | 0.0021 uA | tt, 27 C, 1.8 V | |
-| target_a0_offset_sigma | sigma at most 0.5 mV | 3.52 mV, missed | 40 samples at tt, 27 C, 1.8 V | |
-| target_a1_offset_sigma | sigma at most 0.5 mV | 2.79 mV, missed | the same | |
-| target_a2_offset_sigma | sigma at most 1 mV | 6.59 mV, missed | the same | |
-| target_a0_offset | within 0.3 mV | -0.092 mV | ss, -40 C, 1.62 V | -0.092 to -0.024 |
-| target_a1_offset | within 0.3 mV | -0.082 mV | ss, -40 C, 1.62 V | -0.082 to -0.016 |
-| target_a2_offset | within 0.3 mV | -0.242 mV | fs, 125 C, 1.62 V | -0.242 to -0.062 |
+| target_a0_dc_gain | at least 70 dB | 78.28 dB | sf, 125 C, 1.62 V | 78.28 to 88.64 |
+| target_a1_dc_gain | at least 70 dB | 79.57 dB | sf, 125 C, 1.62 V | 79.57 to 93.46 |
+| target_a2_dc_gain | at least 70 dB | 78.74 dB | fs, 125 C, 1.62 V | 78.74 to 91.13 |
+| target_amplifier_supply_typical | at most 180 uA, tt only | 173.4 uA | tt, 27 C, 1.8 V | |
+| target_amplifier_supply | at most 365 uA | 252.4 uA | fs, 125 C, 1.98 V | 124.1 to 252.4 |
+| target_amplifier_power_down | at most 0.1 uA, tt only | 0.011 uA | tt, 27 C, 1.8 V | |
+| target_a0_offset_sigma | sigma at most 0.5 mV | 0.629 mV, missed | 40 samples at tt, 27 C, 1.8 V | |
+| target_a1_offset_sigma | sigma at most 0.5 mV | 0.571 mV, missed | the same | |
+| target_a2_offset_sigma | sigma at most 1 mV | 1.435 mV, missed | the same | |
+| target_a0_offset | within 0.3 mV | -0.072 mV | sf, 125 C, 1.62 V | -0.072 to -0.020 |
+| target_a1_offset | within 0.3 mV | -0.053 mV | sf, 125 C, 1.62 V | -0.053 to -0.015 |
+| target_a2_offset | within 0.3 mV | -0.123 mV | ff, 125 C, 1.62 V | -0.123 to -0.048 |
 
-The supply current with PD high reaches 4.0 uA at fs, 125 C, 1.98 V, as the bench printed it at every point. An earlier run of the same configuration with CF of 1.5 pF took 61 s and 401 core-seconds in its spec stage for the 70 runs (30 points and 40 samples) on 8 cores, 5.7 core-seconds a run, while another signoff run shared the machine. `signoff sim signoff/vga6.toml amplifiers --schematic --corner tt --at temp=27 --at vdd=1.8`, run alone, took 14 s and 97 core-seconds for its 41 runs, 2.4 core-seconds a run. The amplifiers' share of CI is therefore 3 to 7 core-minutes, under the 10 of the issue.
+At tt, 27 C, 1.8 V the cells draw 13.4 uA in the bias, 61.1 uA in A0, 65.0 uA in A1 without its 30 uA into RF, and 33.9 uA in A2, against the plan's 20, 55, 70 and 35 uA. The supply current with PD high reaches 12.9 uA at fs, 125 C, 1.98 V, as the bench printed it at every point. That is the LVT output devices' leakage with their gates clamped to the rails. The run took 64 s and 449 core-seconds for its 70 runs (30 points and 40 samples) on 8 cores, 6.4 core-seconds a run. `signoff sim signoff/vga6.toml amplifiers --schematic --corner tt --at temp=27 --at vdd=1.8`, run alone, took 16 s and 117 core-seconds for its 41 runs, 2.9 core-seconds a run. The amplifiers' share of CI is therefore 3.4 to 7.5 core-minutes, under the 10 of the issue.
 
 ### Offset over mismatch
 
-Each attempt is one design of `cells/opamp.py`, run at 40 mismatch samples (`tt_mm`, seeds 1 to 40) at tt, 27 C, 1.8 V in scratch folders outside signoff, so its seeds differ from signoff's. Attempt 1 is the committed design.
+Each attempt is one design of `cells/opamp.py`, run at 40 mismatch samples (`tt_mm`, seeds 1 to 40) at tt, 27 C, 1.8 V in scratch folders outside signoff, so its seeds differ from signoff's. The kit scales its mismatch by 1/sqrt(mult) and ignores m=. Attempts 1 to 4 wrote each multi-finger device with m= alone, so their figures carry one finger's mismatch on every such device and overstate the offset. Attempt 5 is the committed design, written with mult= equal to m=. Attempt 6 was run at 7 points and 40 samples only.
 
-| Attempt | Change from attempt 1 | A0 sigma | A1 sigma | A2 sigma | What else moved |
+| Attempt | Change | A0 sigma | A1 sigma | A2 sigma | What else moved |
 |---|---|---|---|---|---|
-| 1 | | 3.32 mV | 2.84 mV | 5.06 mV | every row but the DC gain of A0 and A2 at fs, 125 C, 1.62 V is met |
+| 1 | The design of 872843c: 4/2 um NMOS units, two units of top current, PMOS output fingers of 4/1 um | 3.32 mV | 2.84 mV | 5.06 mV | every row but the DC gain of A0 and A2 at fs, 125 C, 1.62 V was met |
 | 2 | Folding sinks 4 x 16 um from their own diode, top devices 32 x 8 um, one unit of top current | 1.16 mV | 1.53 mV | 2.56 mV | A1's phase margin fell to 48.8 deg and its peaking rose to 2.3 dB, the supply current reached 216.5 uA at tt, and the DC gain fell to 51 dB at sf, 125 C, 1.62 V |
 | 3 | Attempt 2 with two units of top current | 1.16 mV | 1.55 mV | 2.62 mV | A1's phase margin fell to 44.0 deg, and the DC gain to 42 dB at sf, 125 C, 1.62 V |
 | 4 | Attempt 3 with the top devices of attempt 1 | 1.26 mV | 1.63 mV | 3.11 mV | A1's phase margin fell to 51.3 deg, the DC gain to 42 dB at sf, 125 C, 1.62 V, and the systematic offset reached -2.1 mV there |
+| 5 | mult= with m=; 8/8 um NMOS units; one unit of top current; stacks at half a unit with narrower replicas; PMOS output fingers of 2/0.5 um; the sizes of `doc/amplifiers.md` | 0.603 mV | 0.641 mV | 1.402 mV | every other row is met at every point (table above) |
+| 6 | Attempt 5 with 16/16 um NMOS units and 16/4 um top devices | 0.507 mV | 0.538 mV | 1.102 mV | A0's and A1's least phase margin fell to 44.9 and 47.7 deg at ff, -40 C, 1.62 V |
 
-A sensitivity run of attempt 1 (A1's offset for a 1 mV shift of each device's gate, times that device's threshold sigma from a 40-device scratch run) puts 0.28 mV on each input device, 0.87 mV on each folding sink and 0.41 mV on each top device, 1.4 mV in all. The 40 samples give twice that, so the current-factor mismatch of the sinks and the top mirror adds as much again. Each of those devices carries the input pair's current, and its relative mismatch reaches the input multiplied by I over gm1, about 50 mV here. The input pair alone gives the plan's 0.4 mV. Long sinks (attempt 2) removed most of the threshold part, but their drain voltage then no longer fits under the NMOS output gate at 125 C, and long top devices put a pole at the mirror node inside A1's loop. The offset rows stay listed with attempt 1's figures until a first stage is found whose current sources are large and slow enough without those costs.
+With attempt 5's sizes and 4/2 um NMOS units, the 40 samples gave 2.75, 2.39 and 3.51 mV written with m= alone and 1.09, 1.08 and 2.20 mV written one instance a finger. Written one instance a finger, the 8/8 um units gave 0.613, 0.665 and 1.351 mV, and written with mult= they gave 0.602, 0.641 and 1.351 mV, the same within the samples' spread. Those runs cost 7.0 and 5.8 core-seconds a sample, so the cells use mult=.
+
+`benches/studies/pair_mismatch.py` writes a deck that measures the kit's pair mismatch directly: 40 copies of each pair in one netlist, two diode-connected devices at their operating current, each copy drawing its own mismatch at one seed. `make studies` writes and runs it at seed 1. Each run took 142 s on one core. These are its figures at seeds 1 to 4, each run as `pair_mismatch.py --out pair_mismatch.sp --seed N` and `ngspice -b pair_mismatch.sp` in a folder whose `models.spice` loads tt_mm.
+
+| Pair | Written as | Sigma of the gate-voltage difference, seeds 1 / 2 / 3 / 4 | Over the four runs | Per device |
+|---|---|---|---|---|
+| nfet_01v8 4/8 um, 16 fingers, 10 uA | m=16 | 0.765 / 0.867 / 0.756 / 0.805 mV | 0.80 mV | |
+| the same | 16 instances | 0.186 / 0.208 / 0.252 / 0.245 mV | 0.22 mV | |
+| pfet_01v8_lvt 60/2 um, 8 fingers, 7.5 uA (A0, A1) | 8 instances | 0.402 / 0.406 / 0.517 / 0.464 mV | 0.45 mV | 9.9 mV um |
+| pfet_01v8_lvt 15/2 um, 8 fingers, 2.5 uA (A2) | 8 instances | 0.637 / 0.837 / 0.869 / 0.873 mV | 0.81 mV | 8.9 mV um |
+
+The figure over the four runs is the root mean square of the four. A run of 40 samples spreads by about 11% of its sigma, as the table shows, and so do signoff's 40 samples of each offset row.
+
+The input pair alone thus takes 0.45 of A0's and A1's 0.5 mV, and 0.81 of A2's 1 mV. The rest of A0 and A1 must then stay under 0.22 mV. A sensitivity run of attempt 5, written one instance a finger, shifted each device's gate by 1 mV, measured A1's offset, and scaled it by that device's threshold sigma (11.6 mV um for pfet_01v8_lvt from a 40-sample scratch run, 3.9 for nfet_01v8, 5.0 for pfet_01v8). It puts 0.52 mV on the input pair, 0.31 mV on the folding sinks and 0.25 mV on the top mirror, 0.66 mV in all, which the samples match. A2's first stage has a third of A0's gm, so its sinks and top mirror weigh three times as much.
+
+Attempt 6 made the NMOS units 16/16 um and the top devices 16/4 um, four and two times the area. Its 40 samples gave 0.507, 0.538 and 1.102 mV, and 2.19 mV on VOUT. The larger sinks and top devices load the fold and mirror nodes, whose cascode carries one unit, and A0's and A1's least phase margin fell to 44.9 and 47.7 deg at ff, -40 C, 1.62 V. With three nulling units on A1 and A2 and two on A0 they came back to 55.8 and 55.3 deg, with 1.02 dB of peaking on the path there. Larger current sources therefore need more current in the fold's cascodes, which the supply row does not leave. The offset rows stay listed with signoff's figures.
+
+With attempt 5 the samples put 2.60 mV of sigma on VOUT - VCM at code 63, against the plan's output-offset budget of 2.2 mV.
 
 ### Cross-checks
 
@@ -146,15 +165,51 @@ A sensitivity run of attempt 1 (A1's offset for a 1 mV shift of each device's ga
 
 | Check | Bench figure | Second figure | Held to | Result |
 |---|---|---|---|---|
-| A0 gain-bandwidth against gm/(2 pi Cc) | 16.65 MHz | 24.30 MHz (140.2 uS, 0.918 pF) | 25% | listed miss, ratio 0.685 |
-| A1 gain-bandwidth against gm/(2 pi Cc) | 17.41 MHz | 22.77 MHz (140.1 uS, 0.980 pF) | 25% | ratio 0.765 |
-| A2 gain-bandwidth against gm/(2 pi Cc) | 6.19 MHz | 7.20 MHz (44.3 uS, 0.980 pF) | 25% | ratio 0.860 |
-| A1 phase margin against a 2 mV step at the ladder input | 67.7 deg | 70.6 deg from 1.14% overshoot | 12 deg | pass |
-| Capacitance of A2's input at S, 5 MHz | 105.0 fF from the AC current | 96.3 fF from the device's capacitances and A2's loop gain | 30% | pass |
+| A0 gain-bandwidth against gm/(2 pi Cc) | 18.61 MHz | 24.29 MHz (140.1 uS, 0.918 pF) | 25% | ratio 0.766 |
+| A1 gain-bandwidth against gm/(2 pi Cc) | 17.88 MHz | 22.76 MHz (140.1 uS, 0.980 pF) | 25% | ratio 0.786 |
+| A2 gain-bandwidth against gm/(2 pi Cc) | 6.37 MHz | 7.20 MHz (44.3 uS, 0.980 pF) | 25% | ratio 0.884 |
+| A1 phase margin against a 2 mV step at the ladder input | 74.1 deg | 72.6 deg from 0.37% overshoot | 12 deg | pass |
+| Capacitance of A2's input at S, 5 MHz | 101.9 fF from the AC current | 92.7 fF from the device's capacitances and A2's loop gain | 30% | pass |
 
-A2's input therefore adds about 0.1 pF at S at the loop's crossover, not the 1 to 2.5 pF of the plan, and S carries about 5.7 pF in the bench. CF is sized for the plan's full 8.5 pF all the same. With 6.2 pF lumped on S in place of the bank's 3.4 pF, which adds the plan's 2.8 pF for A2's input, scratch runs of the bench outside signoff at all 30 points gave A1 a phase margin of 50.0 to 54.7 deg and up to 1.19 dB of peaking with CF of 1.5 pF, 54.7 to 59.2 deg and 0.47 dB with 2.0 pF, and 58.6 to 63.1 deg and 0.08 dB with 2.5 pF, which the bench now holds.
+Each gain-bandwidth falls short of gm/(2 pi Cc) mainly through the output stage's finite gain. In a scratch run of A0 at tt with the bench's voltage injection, at 1 MHz, the output moved 4.8 times the PMOS gate, so the gates' own swing takes about a sixth of the first stage's current through the Miller capacitors. The fold nodes delivered 0.95 of gm1 times the input to the gate nodes, the rest going into their own capacitance, because each cascode carries only one unit. In the design of 872843c, A0 had six output fingers of 4/1 um, and its ratio was 0.685.
 
-A0 misses because its output stage of six fingers drives RF0 and the ladder's input, 5 kOhm, with a gain of only a few, so part of gm1 charges the gate nodes and not the Miller capacitors. A wider output stage would take A0 past its 55 uA share of the supply budget.
+A2's input adds about 0.1 pF at S at the loop's crossover, not the 1 to 2.5 pF of the plan, and S carries about 5.7 pF in the bench. CF is sized for the plan's full 8.5 pF all the same. With 6.2 pF lumped on S in place of the bank's 3.4 pF, scratch runs of the design of 872843c at all 30 points gave A1 a phase margin of 50.0 to 54.7 deg and up to 1.19 dB of peaking with CF of 1.5 pF, 54.7 to 59.2 deg and 0.47 dB with 2.0 pF, and 58.6 to 63.1 deg and 0.08 dB with 2.5 pF, which the bench holds. Those runs were not repeated with attempt 5.
+
+### Crossings, headroom and quiescent current
+
+These scratch runs answer the review rows R5-2, R5-4, R5-5 and R5-8 of `doc/design_review.rst`. Each ran `benches/amplifiers.sp` with the committed cells outside signoff, one ngspice thread a run.
+
+For the crossings, the models were the kit's own files for one FET corner with the resistor and capacitor parameter files of its low or high corner (`continuous/parameters_res_low.spice` and `parameters_cap_low.spice`, and `rescap/res_low__cap_low.spice`, or the high ones), in place of the nominal ones that every kit corner carries.
+
+| Crossing | Cells' supply current | A1's DC into RF | Least gain-bandwidth, A0 / A1 / A2 | Least phase margin | Path bandwidth |
+|---|---|---|---|---|---|
+| fs, passives low, 125 C, 1.98 V | 290.3 uA | 33.2 uA | 27.99 / 26.87 / 9.11 MHz | 61.2 deg (A0) | 7.62 MHz |
+| ss, passives low, 125 C, 1.98 V | 279.0 uA | 33.8 uA | 27.98 / 27.04 / 9.29 MHz | 59.4 deg (A0) | 8.04 MHz |
+| ff, passives high, -40 C, 1.62 V | 109.3 uA | 26.7 uA | 12.47 / 12.13 / 4.44 MHz | 67.0 deg (A0) | 3.52 MHz |
+| sf, passives high, -40 C, 1.62 V | 109.9 uA | 27.1 uA | 12.71 / 12.48 / 4.55 MHz | 66.6 deg (A0) | 3.56 MHz |
+| ss, passives high, 125 C, 1.62 V | 194.7 uA | 25.3 uA | 16.17 / 15.39 / 5.46 MHz | 66.7 deg (A0) | 3.62 MHz |
+
+Every crossing kept 0 dB of peaking, at least 82 dB of DC gain and a systematic offset within 0.11 mV. The gain-bandwidth falls about 22% with the passives high, as the plan's slow crossing assumes, because the bias follows 1/R and the Miller capacitors grow.
+
+The headroom run read |VDS| - |VDSAT| of every amplifier device that is not diode-connected, at the 30 points. Five kinds of device came within 50 mV somewhere.
+
+| Device | Least margin | At |
+|---|---|---|
+| `floating_mirror_n`, `floating_mirror_p`, the floating source of the mirror branch | below zero, 16 mV across it | ss, -40 C, 1.62 V |
+| `cascode_n_mirror` | 8.7 mV | sf, 125 C, 1.62 V |
+| `cascode_p_output`, A0 and A2 | 17 mV | fs, 125 C, 1.62 V |
+| `cascode_n_output`, A1 | 36 mV | sf, 125 C, 1.62 V |
+| `cascode_p_output`, A1 | 46 mV | fs, 125 C, 1.62 V |
+
+The sinks kept at least 65 mV, the top devices 59 mV and the tails 171 mV.
+
+The quiescent run read the output NMOS's current of each amplifier at the 30 points and over 40 mismatch samples at tt, 27 C, 1.8 V.
+
+| Amplifier | At tt, 27 C, 1.8 V | Over the 30 points, as a share of tt | Sigma over 40 samples | Least sample, as a share of tt |
+|---|---|---|---|---|
+| A0 | 34.15 uA | 0.64 (sf, -40 C, 1.62 V) to 1.56 (fs, 125 C, 1.98 V) | 10.1% | 0.79 |
+| A1 | 38.09 uA | 0.58 to 1.73, at the same points | 14.5% | 0.78 |
+| A2 | 16.80 uA | 0.66 to 1.56, at the same points | 10.5% | 0.82 |
 
 ### Bias reference
 
@@ -175,10 +230,10 @@ Against 27 C the current is 0.84 at -40 C and 1.23 at 125 C at every corner, and
 
 | Point | -3 dB bandwidth | Peaking | Supply current | VOUT - VCM at VIN = VCM | Plan's macromodel |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 4.73 MHz | 0 dB | 207.8 uA | -0.047 mV | 5.7 MHz, at most 0.8 dB |
-| ss, 125 C, 1.62 V | 5.28 MHz | 0 dB | 244.9 uA | +0.022 mV | 4.5 MHz at the slow crossing |
+| tt, 27 C, 1.8 V | 4.96 MHz | 0 dB | 203.4 uA | -0.033 mV | 5.7 MHz, at most 0.8 dB |
+| ss, 125 C, 1.62 V | 5.17 MHz | 0 dB | 249.0 uA | +0.051 mV | 4.5 MHz at the slow crossing |
 
-Each run took 2 to 3 s and 2.8 to 3.5 core-seconds. The kit's ss corner keeps the resistors and capacitors nominal, so the second row is not the plan's slow crossing, which was not run. Neither point is under 2.4 MHz or over 1 dB, so the design goes on to layout unchanged. With CF of 1.5 pF the same two runs gave 6.21 and 7.14 MHz with at most 0.012 dB of peaking. CF is 2.5 pF so that A1's loop holds with the full 8.5 pF on S, which costs 1.5 to 1.9 MHz of bandwidth (Cross-checks, above). The plan estimated 5.7 MHz.
+Each run took about 2 s and 2.6 to 2.9 core-seconds. The kit's ss corner keeps the resistors and capacitors nominal, so the second row is not the plan's slow crossing, which was not run. Neither point is under 2.4 MHz or over 1 dB. With the design of 872843c the same two runs gave 4.73 and 5.28 MHz. Before A1 and A2 took a second nulling unit, the committed sizes gave 5.80 and 6.13 MHz: the extra phase margin of A1's loop costs about 0.9 MHz.
 
 ## Listed misses
 
@@ -188,4 +243,3 @@ These cases fail and stay in the tests as expected failures, so that CI prints t
 |---|---|---|---|
 | `tests/test_linearity.py::test_worked_example_inl_3_as_printed` | INL[3] = 0.0625 LSB, as "ADC - Static Parameters" prints it for the hits 14, 18, 15, 17, 17, 15 | -0.0625 LSB | The document defines INL as the running sum of DNL, and its own DNL values -0.125, +0.125 and -0.0625 LSB sum to -0.0625 LSB at code 3. The library follows the definition, and DNL[1] = -0.125 LSB and INL[2] = 0 match the document. The hand calculation is in the test and in the row `luflad:linearity:histogram_example` of `signoff/pending`. |
 | `tests/test_r2r_ladder_extracted.py::test_currents_within_schematic_bound` | every leg current within 0.2% of the schematic's | -0.29% on the MSB leg | The bound dates from the capacitance-only extraction, which had no wire resistance. With the resistance that the ladder's sign-off now extracts, Magic's contact heads alone, which are the same on every unit, put each leg 0.13 to 0.21% under the schematic, and the route adds up to 0.14%. The test prints that split. The shift is nearly common to all legs, so DNL and INL stay within 0.01 LSB. |
-| `tests/test_amplifier_checks.py::test_gbw_against_gm_over_cc[a0]` | A0's gain-bandwidth within 25% of gm/(2 pi Cc) | ratio 0.685 | A0's output stage drives 5 kOhm with a low gain, so part of gm1 does not reach the Miller capacitors (Amplifiers and bias, above) |
