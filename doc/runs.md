@@ -16,6 +16,8 @@ The thread setting changed nothing that these runs can show, because the ngspice
 
 A fourth run, of 872843c (the amplifiers, the bias and their 21 target rows), was made on all 8 cores of the machine, not on 2, as `env -u HOME CI=true /usr/bin/time -f "%e %U %S" bash .ci/run` in a fresh clone. It took 498 s and 2854 core-seconds, with 127 s of tests (516 passed, 3 listed misses) and 346 s of sign-off's spec stage, and ended `SIGNOFF OPEN`. Spread over 2 cores, that CPU time alone is 24 minutes, against the ceiling of 75.
 
+A fifth run, of 1660f19 (the amplifiers' new sizes, mult= on their fingers and the pair study), was made the same way on all 8 cores. It took 805 s and 4447 core-seconds, with 172 s of tests (536 passed, 2 listed misses) and 602 s of sign-off's spec stage, and ended `SIGNOFF OPEN`. By their folders' file times the 110 switch_ladder runs took 498 s of the spec stage and the 71 amplifier runs 85 s. Scratch simulations of the amplifiers shared the machine for about two minutes of it. Spread over 2 cores, the CPU time is 37 minutes, against the ceiling of 75.
+
 The DC sweep took the spec stage from 1797 s to 1308 s. The tests grew by 80 s, nearly all of it `tests/test_switch_ladder_forms.py`. CI now takes 46 core-minutes, 24 minutes on 2 cores, against the plan's ceiling of 75 minutes.
 
 ## One switch_ladder run
@@ -222,7 +224,7 @@ The quiescent run read the output NMOS's current of each amplifier at the 30 poi
 | hh (resistor high), 1.8 V | 1.835 uA | 2.190 uA | 2.690 uA |
 | ll (resistor low), 1.8 V | 2.490 uA | 2.957 uA | 3.625 uA |
 
-Against 27 C the current is 0.84 at -40 C and 1.23 at 125 C at every corner, and 1.62 V to 1.98 V moves it by at most 1.15%. It moves less than a plain constant-gm core in strong inversion, whose 1/R^2 gives 1.35 at the low resistor corner against the 1.18 here, but it is not flatter in temperature. The amplifiers' input pairs sit in moderate inversion, and with a current that follows temperature this far their gain-bandwidth stays within 13.5 to 20 MHz. The cell itself draws 5.85 uA at tt, 27 C, 1.8 V, and its start-up brought the core up at all 30 points from a 10 us supply ramp and after PD fell. The resistor corners and the crossings were not run through the amplifier bench.
+Against 27 C the current is 0.84 at -40 C and 1.23 at 125 C at every corner, and 1.62 V to 1.98 V moves it by at most 1.15%. It moves less than a plain constant-gm core in strong inversion, whose 1/R^2 gives 1.35 at the low resistor corner against the 1.18 here, but it is not flatter in temperature. The amplifiers' input pairs sit in moderate inversion, and with a current that follows temperature this far A0's and A1's gain-bandwidth stays within 15.6 to 21.6 MHz at the 30 points. The cell itself draws 5.85 uA at tt, 27 C, 1.8 V, and its start-up brought the core up at all 30 points from a 10 us supply ramp and after PD fell. The amplifier bench's runs at the crossings, with the resistors and capacitors at their corners, are above.
 
 ### The signal path at two points
 
