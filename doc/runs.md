@@ -144,7 +144,7 @@ Each attempt is one design of `cells/opamp.py`, run at 40 mismatch samples (`tt_
 
 With attempt 5's sizes and 4/2 um NMOS units, the 40 samples gave 2.75, 2.39 and 3.51 mV written with m= alone and 1.09, 1.08 and 2.20 mV written one instance a finger. Written one instance a finger, the 8/8 um units gave 0.613, 0.665 and 1.351 mV, and written with mult= they gave 0.602, 0.641 and 1.351 mV, the same within the samples' spread. Those runs cost 7.0 and 5.8 core-seconds a sample, so the cells use mult=.
 
-`benches/studies/pair_mismatch.py` writes a deck that measures the kit's pair mismatch directly: 40 copies of each pair in one netlist, two diode-connected devices at their operating current, each copy drawing its own mismatch at one seed. `make studies` writes and runs it at seed 1. Each run took 142 s on one core. These are its figures at seeds 1 to 4, each run as `pair_mismatch.py --out pair_mismatch.sp --seed N` and `ngspice -b pair_mismatch.sp` in a folder whose `models.spice` loads tt_mm.
+`benches/studies/pair_mismatch.py` writes a deck that measures the kit's pair mismatch directly: 40 copies of each pair in one netlist, two diode-connected devices at their operating current, each copy drawing its own mismatch at one seed. `make studies` writes and runs it at seed 1. Each run took 142 to 155 s on one core. These are its figures at seeds 1 to 4, each run as `pair_mismatch.py --out pair_mismatch.sp --seed N` and `ngspice -b pair_mismatch.sp` in a folder whose `models.spice` loads tt_mm.
 
 | Pair | Written as | Sigma of the gate-voltage difference, seeds 1 / 2 / 3 / 4 | Over the four runs | Per device |
 |---|---|---|---|---|
