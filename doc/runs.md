@@ -16,7 +16,7 @@ The thread setting changed nothing that these runs can show, because the ngspice
 
 A fourth run, of 872843c (the amplifiers, the bias and their 21 target rows), was made on all 8 cores of the machine, not on 2, as `env -u HOME CI=true /usr/bin/time -f "%e %U %S" bash .ci/run` in a fresh clone. It took 498 s and 2854 core-seconds, with 127 s of tests (516 passed, 3 listed misses) and 346 s of sign-off's spec stage, and ended `SIGNOFF OPEN`. Spread over 2 cores, that CPU time alone is 24 minutes, against the ceiling of 75.
 
-A fifth run, of 1660f19 (the amplifiers' new sizes, mult= on their fingers and the pair study), was made the same way on all 8 cores. It took 805 s and 4447 core-seconds, with 172 s of tests (536 passed, 2 listed misses) and 602 s of sign-off's spec stage, and ended `SIGNOFF OPEN`. By their folders' file times the 110 switch_ladder runs took 498 s of the spec stage and the 71 amplifier runs 85 s. Scratch simulations of the amplifiers shared the machine for about two minutes of it. Spread over 2 cores, the CPU time is 37 minutes, against the ceiling of 75.
+A fifth run, of 1660f19 (the amplifiers' new sizes, mult= on their fingers and the pair study), was made the same way on all 8 cores. It took 805 s and 4447 core-seconds, with 172 s of tests (536 passed, 2 listed misses) and 602 s of sign-off's spec stage, and ended `SIGNOFF OPEN`. By their folders' file times the 110 switch_ladder runs took 498 s of the spec stage and the 71 amplifier runs 85 s. Scratch simulations of the amplifiers shared the machine for about two minutes of it. Spread over 2 cores, the CPU time is 37 minutes, against the ceiling of 75. A run of 8fb4793, with the same design and nothing else of the project's running, took 718 s and 4166 core-seconds, with 178 s of tests and 506 s of spec stage, 413 s of it in the switch_ladder runs and 79 s in the amplifier runs: 35 minutes on 2 cores.
 
 The DC sweep took the spec stage from 1797 s to 1308 s. The tests grew by 80 s, nearly all of it `tests/test_switch_ladder_forms.py`. CI now takes 46 core-minutes, 24 minutes on 2 cores, against the plan's ceiling of 75 minutes.
 
