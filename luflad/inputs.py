@@ -2,6 +2,7 @@
 
 import math
 import numbers
+import re
 from collections.abc import Sequence
 
 
@@ -61,3 +62,33 @@ def read_pairs(text, first, second):
             raise ValueError(f"line {number}: {line.strip()!r} is not two finite numbers")
         rows.append((number, *pair))
     return rows
+
+
+def check_wrdata(text, decimals=None):
+    """Refuse text that does not hold whole rows as ngspice's wrdata writes them.
+
+    wrdata ends every row with a line end, so text that does not end in one
+    was cut. With decimals, every field must also be a number of exactly that
+    many decimals, as wrdata writes it with numdgt set to decimals, so that a
+    row cut inside a number is told from a whole one.
+    """
+    lines = text.splitlines()
+
+    # Check the decimals of each field
+    if decimals is not None:
+        number = re.compile(rf"-?[0-9]\.[0-9]{{{decimals}}}e[+-][0-9]{{2,3}}")
+        for line_number, line in enumerate(lines, start=1):
+            fields = line.split("#", 1)[0].split()
+            if fields and not all(number.fullmatch(field) for field in fields):
+                raise ValueError(f"line {line_number}: {line.strip()!r} is not a complete row of two numbers "
+                                 f"with {decimals} decimals, as wrdata writes them")
+
+    # Check the last line end
+    if text and not text.endswith("\n"):
+        raise ValueError(f"line {len(lines)}: the file is cut, as its last line has no line end")
+
+
+def read_wrdata(text, first, second, decimals=None):
+    """(line number, first, second) of each row of a file that wrdata wrote, once check_wrdata passes."""
+    check_wrdata(text, decimals)
+    return read_pairs(text, first, second)

@@ -68,8 +68,10 @@ def from_levels(levels, bits, ideal_zero=None, ideal_step=None):
     and may be negative for a falling transfer. DNL[n] is the step from code
     n - 1 to n in LSB_avg, less 1, and INL is its running sum. With the ideal
     transfer ideal_zero + code x ideal_step, offset_lsb is level[0]'s error
-    and gain_error_lsb the end-point span's error, both in ideal steps. A
-    step that runs against LSB_avg is listed in non_monotonic by its code.
+    and gain_error_lsb the end-point span's error, both in ideal steps. An
+    ideal step whose sign is opposite to LSB_avg's is refused, because the
+    gain error would then count the span twice over. A step that runs
+    against LSB_avg is listed in non_monotonic by its code.
     """
     bits = _check_bits(bits)
     levels = finite_numbers(levels, "levels", "level")
@@ -98,6 +100,11 @@ def from_levels(levels, bits, ideal_zero=None, ideal_step=None):
         ideal_step = finite_number(ideal_step, "ideal_step")
         if ideal_step == 0:
             raise ValueError("ideal_step must not be zero")
+        if (ideal_step > 0) != (lsb > 0):
+            ideal = "rises" if ideal_step > 0 else "falls"
+            transfer = "rise" if lsb > 0 else "fall"
+            raise ValueError(f"the ideal step {ideal_step:g} {ideal}, but the levels {transfer} from code 0 "
+                             f"to {full_scale}, so the ideal step's sign is opposite to the transfer's")
         offset = (levels[0] - ideal_zero) / ideal_step
         gain_error = (levels[full_scale] - levels[0] - full_scale * ideal_step) / ideal_step
         _finite([offset, gain_error], "levels")
@@ -195,6 +202,72 @@ def read_columns(text, what):
     return [rows[code] for code in sorted(rows)], sorted(rows)
 
 
+def check_codes(codes, bits, shape):
+    """Refuse sorted file codes outside the range of shape and bits, or with a gap.
+
+    A file that stops short of the last code passes, so that the reduction
+    can name the count needed and the count found.
+    """
+    full_scale = 2 ** bits - 1
+    first, last, noun = (0, full_scale, "level") if shape == "levels" else (1, full_scale - 1, "hit")
+    span = f"{noun}s of {bits} bits run from code {first} to {last}"
+
+    # Check the lowest code
+    if codes[0] < first:
+        raise ValueError(f"{span}, so code {codes[0]} is not a {noun} code")
+    if codes[0] > first:
+        raise ValueError(f"{span}, but the file's lowest code is {codes[0]}, so code {first} is missing")
+
+    # Find the first gap
+    for code, following in zip(codes, codes[1:]):
+        if following != code + 1:
+            raise ValueError(f"the {noun} codes have a gap, as code {code + 1} is missing")
+
+    # Check the highest code
+    if codes[-1] > last:
+        raise ValueError(f"{span}, so code {last + 1} is not a {noun} code")
+
+
+# Options of the command line that take a number
+NUMBER_OPTIONS = ("--bits", "--ideal-zero", "--ideal-step", "--sine-amplitude")
+
+
+def reads_as_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def joined_numbers(arguments):
+    """arguments with each number option and a negative number after it joined as option=number.
+
+    argparse reads only the forms -1 and -.5 as negative numbers, and takes
+    any other argument that begins with '-', such as -1e-3, for an option.
+    It takes every value joined to its option with '='.
+    """
+    joined = []
+    position = 0
+    while position < len(arguments):
+        argument = arguments[position]
+
+        # Leave everything after '--' as it is
+        if argument == "--":
+            joined.extend(arguments[position:])
+            break
+
+        # Join an option to its negative number
+        following = arguments[position + 1] if position + 1 < len(arguments) else ""
+        if argument in NUMBER_OPTIONS and following.startswith("-") and reads_as_number(following):
+            joined.append(f"{argument}={following}")
+            position += 2
+        else:
+            joined.append(argument)
+            position += 1
+    return joined
+
+
 def report(result):
     """Figures as 'name = value' lines for a bench's post script."""
     lines = [f"dnl_lsb = {result.worst_dnl:.6g}",
@@ -209,37 +282,39 @@ def report(result):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m luflad.linearity",
+    # Refuse abbreviated options, because joined_numbers knows each number option by its whole name only
+    parser = argparse.ArgumentParser(prog="python -m luflad.linearity", allow_abbrev=False,
                                      description="Print DNL, INL and the end-point figures of a transfer.")
     shapes = parser.add_subparsers(dest="shape", required=True)
-    levels = shapes.add_parser("levels", help="a file of (code, level), codes 0 to 2^n - 1")
+    levels = shapes.add_parser("levels", allow_abbrev=False,
+                               help="a file of (code, level), codes 0 to 2^n - 1")
     levels.add_argument("file")
     levels.add_argument("--bits", type=int, required=True, help="resolution n of the transfer")
     levels.add_argument("--ideal-zero", type=float)
     levels.add_argument("--ideal-step", type=float)
-    histogram = shapes.add_parser("histogram", help="a file of (code, hits), codes 1 to 2^n - 2")
+    histogram = shapes.add_parser("histogram", allow_abbrev=False,
+                                  help="a file of (code, hits), codes 1 to 2^n - 2")
     histogram.add_argument("file")
     histogram.add_argument("--bits", type=int, required=True, help="resolution n of the converter")
     histogram.add_argument("--sine-amplitude", type=float, help="peak of a centred sine, in LSB")
-    options = parser.parse_args(arguments)
+    options = parser.parse_args(joined_numbers(sys.argv[1:] if arguments is None else list(arguments)))
 
     try:
+        bits = _check_bits(options.bits)
         with open(options.file) as source:
             text = source.read()
 
         # Reduce levels
         if options.shape == "levels":
             values, codes = read_columns(text, "level")
-            if codes != list(range(len(codes))):
-                raise ValueError("level codes must run from 0 without a gap")
-            result = from_levels(values, options.bits, options.ideal_zero, options.ideal_step)
+            check_codes(codes, bits, "levels")
+            result = from_levels(values, bits, options.ideal_zero, options.ideal_step)
 
         # Reduce hits
         else:
             values, codes = read_columns(text, "count")
-            if codes != list(range(1, len(codes) + 1)):
-                raise ValueError("histogram codes must run from 1 without a gap")
-            result = from_histogram(values, options.bits, options.sine_amplitude)
+            check_codes(codes, bits, "histogram")
+            result = from_histogram(values, bits, options.sine_amplitude)
     except (OSError, ValueError) as error:
         print(f"linearity: {options.file}: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from luflad.inputs import finite_numbers, read_pairs
+from luflad.inputs import finite_numbers, read_wrdata
 
 HARMONICS = range(2, 6)
 
@@ -131,8 +131,11 @@ def thd(samples, cycles):
 
 
 def read_record(text):
-    """Values of a (time, value) file as ngspice's wrdata writes it, evenly spaced."""
-    rows = read_pairs(text, "time", "value")
+    """Values of a (time, value) file as ngspice's wrdata writes it, evenly spaced.
+
+    A file whose last line has no line end is refused as cut.
+    """
+    rows = read_wrdata(text, "time", "value")
     times = [time for _, time, _ in rows]
     values = [value for _, _, value in rows]
     if len(times) < 2:

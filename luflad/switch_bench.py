@@ -3,17 +3,19 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
-from luflad.inputs import finite_numbers, read_pairs
+from luflad.inputs import check_wrdata, finite_numbers, read_pairs
 from luflad.linearity import from_levels, read_columns, worst
 
 GATES = 13
 BITS = 6
 CODES = 2 ** BITS
 LEAKAGE_CASES = 4
+
+# Decimals of every number the benches write, with numdgt=15
+DECIMALS = 15
 
 # Files that each bench writes: key, then file name, row count and what a row holds
 FILES = {
@@ -23,23 +25,6 @@ FILES = {
                "leakage": ("leakage.txt", LEAKAGE_CASES, "power-down current"),
                "admittance": ("admittance.txt", None, None)},
 }
-
-
-# One number as wrdata writes it with numdgt=15, so that a row cut inside a
-# number is told from a complete one
-WRDATA_NUMBER = re.compile(r"-?[0-9]\.[0-9]{15}e[+-][0-9]{2,3}")
-
-
-def check_complete(text):
-    """Refuse a file whose rows are not all complete as wrdata writes them."""
-    lines = text.splitlines()
-    for number, line in enumerate(lines, start=1):
-        fields = line.split("#", 1)[0].split()
-        if fields and not all(WRDATA_NUMBER.fullmatch(field) for field in fields):
-            raise ValueError(f"line {number}: {line.strip()!r} is not a complete row of two numbers "
-                             f"with 15 decimals, as the bench writes them")
-    if text and not text.endswith("\n"):
-        raise ValueError(f"line {len(lines)}: the file is cut, as its last line has no line end")
 
 
 def indexed_values(text, count, what):
@@ -122,7 +107,7 @@ def reduce(folder, bench):
             raise ValueError(f"{name} is missing")
         try:
             text = path.read_text()
-            check_complete(text)
+            check_wrdata(text, DECIMALS)
             values[key] = read_admittance(text) if count is None else indexed_values(text, count, what)
         except ValueError as error:
             raise ValueError(f"{name}: {error}") from None

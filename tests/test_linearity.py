@@ -421,6 +421,41 @@ def test_bad_ideal_is_refused(ideal, message):
         linearity.from_levels([0.0, 1.0, 2.0, 3.0], 2, **ideal)
 
 
+# Ideal step against the transfer
+# A falling transfer is the rising synthetic one negated, so both give an
+# offset of 0.48 and a gain error of 0.63 ideal steps against an ideal step
+# of their own sign. A step of 1e-9 against steps of 1 gives a span of 63e9
+# ideal steps, and is refused only when its sign runs against the transfer.
+@pytest.mark.parametrize("sense, ideal_step, refused", [
+    (1, IDEAL_STEP, False),
+    (-1, -IDEAL_STEP, False),
+    (-1, IDEAL_STEP, True),
+    (1, -IDEAL_STEP, True),
+    (1, 1e-9, False),
+    (1, -1e-9, True),
+])
+def test_ideal_step_against_the_transfer_is_refused(sense, ideal_step, refused):
+    step = IDEAL_STEP * 1.01 if abs(ideal_step) == IDEAL_STEP else 1.0
+    levels = [sense * level for level in synthetic_levels(step=step)]
+    transfer = "rising" if sense > 0 else "falling"
+    print(f"{transfer} transfer against an ideal step of {ideal_step:+g}, expecting "
+          f"{'a refusal' if refused else 'figures'}")
+    if refused:
+        ideal, levels_sense = ("rises", "fall") if ideal_step > 0 else ("falls", "rise")
+        with pytest.raises(ValueError, match=f"^the ideal step {ideal_step:g} {ideal}, but the levels "
+                                             f"{levels_sense} from code 0 to 63, so the ideal step's sign "
+                                             f"is opposite to the transfer's$"):
+            linearity.from_levels(levels, 6, ideal_zero=0.0, ideal_step=ideal_step)
+        return
+    result = linearity.from_levels(levels, 6, ideal_zero=0.0, ideal_step=ideal_step)
+    print(f"offset {result.offset_lsb:+.6f}, gain error {result.gain_error_lsb:+.6g} ideal steps")
+    if abs(ideal_step) == IDEAL_STEP:
+        assert result.offset_lsb == pytest.approx(0.48, abs=RECOVERY)
+        assert result.gain_error_lsb == pytest.approx(0.63, abs=RECOVERY)
+    else:
+        assert result.gain_error_lsb == pytest.approx(63 / ideal_step - 63, rel=1e-9)
+
+
 @pytest.mark.parametrize("counts, message", [
     (None, "no counts given"),
     ([], "counts are empty"),
@@ -491,12 +526,12 @@ def test_command_line_names_a_non_monotonic_step(tmp_path, capsys):
     ("levels", "0 0.0\n1 1.0 5\n2 2.0\n3 3.0\n", "line 2: need a code and a level"),
     ("levels", "0 0.0\n1 1.0\n1 2.0\n3 3.0\n", "line 3: code 1 is given twice"),
     ("levels", "0 0.0\n1.5 1.0\n2 2.0\n3 3.0\n", "code 1.5 is not a whole number"),
-    ("levels", "0 0.0\n1 1.0\n3 3.0\n4 4.0\n", "must run from 0 without a gap"),
+    ("levels", "0 0.0\n1 1.0\n3 3.0\n4 4.0\n", "the level codes have a gap, as code 2 is missing"),
     ("levels", "# nothing\n", "holds no levels"),
     ("levels", "-1 0.0\n0 1.0\n1 2.0\n2 3.0\n", "line 1: code -1 is negative"),
     ("levels", "0 0.0\n1 nan\n2 2.0\n3 3.0\n", "line 2: .* is not two finite numbers"),
     ("levels", "0 0.0\n1 1.0\n2 2.0\ninf 3.0\n", "line 4: .* is not two finite numbers"),
-    ("histogram", "0 16\n1 16\n", "must run from 1 without a gap"),
+    ("histogram", "0 16\n1 16\n", "hits of 2 bits run from code 1 to 2, so code 0 is not a hit code"),
     ("histogram", "1 16\n2 -3\n", "count -3 is negative"),
 ])
 def test_command_line_refuses_a_garbled_file(tmp_path, capsys, shape, text, message):
@@ -566,3 +601,146 @@ def test_command_line_refuses_bad_bits(capsys, bits, status):
 def test_command_line_refuses_a_missing_file(tmp_path, capsys):
     assert linearity.main(["levels", str(tmp_path / "absent.txt"), "--bits", "6"]) == 1
     assert "No such file" in capsys.readouterr().err
+
+
+# Negative numbers in exponent form
+# A falling transfer of about -1 mV steps, 0.48 ideal steps off its ideal
+# zero, gives an offset of 0.48 and a gain error of 0.63 ideal steps, as the
+# rising synthetic transfer does.
+def falling_file(path, zero, step=-1e-3):
+    write_columns(path, 0, synthetic_levels(step=step * 1.01, start=zero + 0.48 * step))
+    return path
+
+
+def written(option, value):
+    """option and value as one argument when value begins with '=', or as two."""
+    return [option + value] if value.startswith("=") else [option, value]
+
+
+@pytest.mark.parametrize("zero, step", [
+    ("0.9", "-1e-3"),
+    ("0.9", "=-1e-3"),
+    ("-1e-1", "-1E-3"),
+    ("=-1e-1", "=-1.0e-3"),
+    ("-.1", "-0.001"),
+])
+def test_command_line_takes_negative_numbers_in_exponent_form(tmp_path, capsys, zero, step):
+    source = falling_file(tmp_path / "levels.txt", float(zero.lstrip("=")))
+    arguments = ["levels", str(source), "--bits", "6", *written("--ideal-zero", zero),
+                 *written("--ideal-step", step)]
+    print(f"running {' '.join(arguments[2:])}")
+    assert linearity.main(arguments) == 0
+    figures = ladder.read_figures(capsys.readouterr().out, ["offset_lsb", "gain_error_lsb", "lsb"])
+    print(f"figures {figures}")
+    assert figures["lsb"] == pytest.approx(-1.01e-3)
+    assert figures["offset_lsb"] == pytest.approx(0.48, abs=RECOVERY)
+    assert figures["gain_error_lsb"] == pytest.approx(0.63, abs=RECOVERY)
+
+
+def test_command_line_of_a_falling_transfer_as_a_new_user_writes_it(tmp_path):
+    source = falling_file(tmp_path / "levels.txt", 0.9)
+    arguments = ["levels", str(source), "--bits", "6", "--ideal-zero", "0.9", "--ideal-step", "-1e-3"]
+    print(f"running python -m luflad.linearity {' '.join(arguments)}")
+    result = subprocess.run([sys.executable, "-m", "luflad.linearity", *arguments],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    figures = ladder.read_figures(result.stdout, ["offset_lsb", "gain_error_lsb"])
+    print(f"figures {figures}")
+    assert figures["offset_lsb"] == pytest.approx(0.48, abs=RECOVERY)
+    assert figures["gain_error_lsb"] == pytest.approx(0.63, abs=RECOVERY)
+
+
+# The sine's peak is read, and then refused by the reduction rather than by argparse
+@pytest.mark.parametrize("amplitude, status", [("-3.3e1", 1), ("=-3.3e1", 1), ("3.3e1", 0)])
+def test_command_line_reads_a_sine_amplitude_in_exponent_form(tmp_path, capsys, amplitude, status):
+    source = tmp_path / "hits.txt"
+    write_columns(source, 1, sine_hits(numpy.arange(1, 64, dtype=float))[1:63])
+    arguments = ["histogram", str(source), "--bits", "6", *written("--sine-amplitude", amplitude)]
+    assert linearity.main(arguments) == status
+    captured = capsys.readouterr()
+    print(f"--sine-amplitude {amplitude}: exit {status}, {captured.err.strip()}")
+    if status:
+        assert captured.out == ""
+        assert "a sine of -33 LSB does not reach the outer transitions" in captured.err
+    else:
+        assert abs(ladder.read_figures(captured.out, ["dnl_lsb"])["dnl_lsb"]) <= RECOVERY
+
+
+# Garbled numbers, and abbreviated options, which are refused for any value
+@pytest.mark.parametrize("arguments, message", [
+    (["--bits", "-6e0"], "argument --bits: invalid int value: '-6e0'"),
+    (["--bits", "6", "--ideal-zero", "0", "--ideal-step", "-1e-3x"], "--ideal-step: expected one argument"),
+    (["--bits", "6", "--ideal-zero", "0", "--ideal-step=-1e-3x"], "invalid float value: '-1e-3x'"),
+    (["--bits", "6", "--ideal-zero", "0", "--ideal-step"], "--ideal-step: expected one argument"),
+    (["--bits", "6", "--ideal-zero", "-e-3", "--ideal-step", "1"], "--ideal-zero: expected one argument"),
+    (["--bits", "6", "--ideal-zero", "0", "--ideal-st", "-1e-3"], "unrecognized arguments: --ideal-st -1e-3"),
+    (["--bits", "6", "--ideal-zero", "0", "--ideal-st", "1e-3"], "unrecognized arguments: --ideal-st 1e-3"),
+])
+def test_command_line_refuses_a_garbled_number(capsys, arguments, message):
+    print(f"levels FILE {' '.join(arguments)}")
+    with pytest.raises(SystemExit) as exit_status:
+        linearity.main(["levels", str(LEVELS), *arguments])
+    assert exit_status.value.code == 2
+    assert message in capsys.readouterr().err
+
+
+# Ideal step against the transfer on the command line
+@pytest.mark.parametrize("step, status", [("1e-3", 1), ("-1e-3", 0)])
+def test_command_line_refuses_an_ideal_step_against_the_transfer(tmp_path, capsys, step, status):
+    source = falling_file(tmp_path / "levels.txt", 0.9)
+    arguments = ["levels", str(source), "--bits", "6", "--ideal-zero", "0.9", "--ideal-step", step]
+    assert linearity.main(arguments) == status
+    captured = capsys.readouterr()
+    print(f"falling transfer, --ideal-step {step}: exit {status}, "
+          f"{captured.out.strip()} {captured.err.strip()}")
+    if status:
+        assert captured.out == ""
+        assert "the ideal step 0.001 rises, but the levels fall from code 0 to 63" in captured.err
+    else:
+        assert ladder.read_figures(captured.out, ["gain_error_lsb"])["gain_error_lsb"] == \
+            pytest.approx(0.63, abs=RECOVERY)
+
+
+# Codes of the file
+def write_codes(path, codes, values):
+    path.write_text("".join(f"{code} {values[code]:.9g}\n" for code in codes))
+    return path
+
+
+LEVEL_VALUES = dict(enumerate(synthetic_levels() + [0.5]))
+HIT_VALUES = dict.fromkeys(range(64), 16)
+
+
+@pytest.mark.parametrize("shape, codes, message", [
+    ("histogram", range(0, 62), "hits of 6 bits run from code 1 to 62, so code 0 is not a hit code"),
+    ("histogram", range(0, 64), "hits of 6 bits run from code 1 to 62, so code 0 is not a hit code"),
+    ("histogram", range(1, 64), "hits of 6 bits run from code 1 to 62, so code 63 is not a hit code"),
+    ("histogram", range(2, 63), "hits of 6 bits run from code 1 to 62, but the file's lowest code is 2, "
+                                "so code 1 is missing"),
+    ("levels", range(1, 65), "levels of 6 bits run from code 0 to 63, but the file's lowest code is 1, "
+                             "so code 0 is missing"),
+    ("levels", range(0, 65), "levels of 6 bits run from code 0 to 63, so code 64 is not a level code"),
+    ("levels", [*range(0, 40), *range(41, 64)], "the level codes have a gap, as code 40 is missing"),
+    ("levels", [*range(0, 40), *range(42, 64)], "the level codes have a gap, as code 40 is missing"),
+    ("levels", [*range(0, 20), *range(21, 40), *range(41, 64)],
+     "the level codes have a gap, as code 20 is missing"),
+    ("levels", [*range(63, 40, -1), *range(39, 20, -1), *range(19, -1, -1)],
+     "the level codes have a gap, as code 20 is missing"),
+    ("histogram", [*range(1, 30), *range(31, 63)], "the hit codes have a gap, as code 30 is missing"),
+    ("histogram", range(1, 63), None),
+    ("levels", range(0, 64), None),
+])
+def test_command_line_names_what_is_wrong_with_the_codes(tmp_path, capsys, shape, codes, message):
+    codes = list(codes)
+    source = write_codes(tmp_path / "input.txt", codes, LEVEL_VALUES if shape == "levels" else HIT_VALUES)
+    status = linearity.main([shape, str(source), "--bits", "6"])
+    captured = capsys.readouterr()
+    print(f"{shape} of codes {codes[0]} to {codes[-1]} in {len(codes)} rows: exit {status}, "
+          f"{captured.err.strip()}")
+    if message is None:
+        assert status == 0
+        assert "dnl_lsb = " in captured.out
+    else:
+        assert status == 1
+        assert captured.out == ""
+        assert f"{source}: {message}\n" in captured.err

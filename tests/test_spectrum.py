@@ -321,6 +321,58 @@ def test_command_line_refuses_a_truncated_record(tmp_path, capsys):
     assert "not coherent" in captured.err
 
 
+# A record cut inside its last line
+# wrdata writes each row as a leading space, fields separated by spaces and
+# a line end, so a row that stops short of its line end was cut. Each case
+# keeps the first characters of row 256, ' 2.55000000e-05  9.86849737e-01 '.
+@pytest.mark.parametrize("keep, name", [
+    (8, "inside the time"),
+    (15, "after the time"),
+    (22, "inside the value"),
+    (31, "after the value"),
+    (32, "before the line end"),
+])
+def test_command_line_names_a_cut_last_line(tmp_path, capsys, keep, name):
+    write_record(tmp_path / "record.txt", tone({3: 0.01}))
+    text = (tmp_path / "record.txt").read_text()
+    lines = text.splitlines(keepends=True)
+    (tmp_path / "record.txt").write_text("".join(lines[:-1]) + lines[-1][:keep])
+    assert spectrum.main([str(tmp_path / "record.txt"), "--cycles", "3"]) == 1
+    captured = capsys.readouterr()
+    print(f"last line cut {name}, {lines[-1][:keep]!r}: {captured.err.strip()}")
+    assert captured.out == ""
+    assert "line 256: the file is cut, as its last line has no line end" in captured.err
+    assert "coherent" not in captured.err
+
+
+def test_whole_record_still_reduces(tmp_path, capsys):
+    write_record(tmp_path / "record.txt", tone({3: 0.01}))
+    text = (tmp_path / "record.txt").read_text()
+    print(f"last line {text.splitlines(keepends=True)[-1]!r}")
+    assert text.endswith(" \n")
+    assert spectrum.main([str(tmp_path / "record.txt"), "--cycles", "3"]) == 0
+    figure = ladder.read_figures(capsys.readouterr().out, ["thd_dbc"])["thd_dbc"]
+    assert figure == pytest.approx(-40.0, abs=0.001)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0 0.1\n1e-7 0.2\n2e-7 0.3", "line 3: the file is cut, as its last line has no line end"),
+    ("0 0.1\n1e-7 0.2\n2e-7 0.3 # a note", "line 3: the file is cut"),
+    ("0 0.1\n1e-7 0.2\n# a note", "line 3: the file is cut"),
+    (" ", "line 1: the file is cut"),
+])
+def test_read_record_refuses_a_cut_file(text, message):
+    print(f"{text!r}")
+    with pytest.raises(ValueError, match=message):
+        spectrum.read_record(text)
+
+
+def test_read_record_takes_rows_as_wrdata_writes_them():
+    text = " 0.00000000e+00 -1.00000000e-01 \n 1.00000000e-07  2.00000000e-01 \n"
+    print(f"{text!r}")
+    assert spectrum.read_record(text) == [-0.1, 0.2]
+
+
 # ngspice's own fourier on the same waveform
 @pytest.fixture(scope="module")
 def ngspice_run(tmp_path_factory, ngspice):

@@ -238,6 +238,8 @@ GARBLED = {
     "cut exponent": ("currents_low.txt", cut(rows(binary_currents(sense=-1)), 45), "currents_low.txt: line 65: "),
     "no line end": ("ron.txt", rows([10.0] * 13).rstrip("\n"),
                     "ron.txt: line 14: the file is cut, as its last line has no line end"),
+    "cut after a number": ("leakage.txt", cut(rows([-1e-12, 2e-12, -3e-12, 1e-12]), 46),
+                           "leakage.txt: line 5: the file is cut, as its last line has no line end"),
 }
 
 
