@@ -1,5 +1,6 @@
 # Bias reference
 
+import importlib.util
 import os
 import re
 from pathlib import Path
@@ -149,3 +150,41 @@ def test_core_stays_off_without_its_startup(nominal):
           f"{nominal['bare_end'] * 1e9:.4f} nA without it, {nominal['running_end'] * 1e6:.4f} uA steady")
     assert nominal["released_end"] == pytest.approx(nominal["running_end"], rel=STARTUP_TOLERANCE)
     assert abs(nominal["bare_end"]) < STOPPED
+
+
+# Writer
+
+def load_writer():
+    """A fresh copy of cells/bias.py, so that a test may change its output count."""
+    spec = importlib.util.spec_from_file_location("bias_writer", ROOT / "cells" / "bias.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("outputs", [1, 2, 3, 4])
+def test_ports_follow_the_output_count(outputs):
+    writer = load_writer()
+    writer.OUTPUTS = outputs
+    lines = writer.render().splitlines()
+    ports = next(line.split()[2:] for line in lines if line.startswith(".subckt"))
+    nodes = {field for line in lines if line.startswith("x")
+             for field in line.split()[1:] if "=" not in field and not field.startswith("sky130")}
+    print(f"{outputs} outputs: ports {' '.join(ports)}; unconnected {sorted(set(ports) - nodes)}")
+    assert ports == [f"IB{index}" for index in range(outputs)] + ["PD", "VDD", "VSS"]
+    assert set(ports) <= nodes
+
+
+@pytest.mark.parametrize("outputs", [0, -1, 2.5, "3", None, True])
+def test_output_count_under_one_is_refused(outputs):
+    writer = load_writer()
+    writer.OUTPUTS = outputs
+    with pytest.raises(ValueError) as error:
+        writer.render()
+    print(f"OUTPUTS = {outputs!r}: refused, {error.value}")
+
+
+def test_title_names_a_beta_multiplier():
+    title = load_writer().render().splitlines()[0]
+    print(f"title: {title}")
+    assert "beta-multiplier reference in weak inversion" in title
