@@ -8,6 +8,8 @@ SIGNOFF ?= signoff
 CELLS := r2r_ladder switch_bank mosfet_examples
 # Cells drawn as schematics only so far
 SCHEMATIC_CELLS := bias
+# Schematic parts that the benches include
+PARTS := resistor_groups
 
 export PYTHONPATH := $(CURDIR)
 
@@ -49,12 +51,12 @@ layout: venv
 
 # Netlists are built apart; signoff's rebuilt check holds cells/ equal to them.
 netlists: venv
-	for cell in $(CELLS) $(SCHEMATIC_CELLS); do $(PYTHON) cells/$$cell.py --out build/netlists/$$cell.spice || exit 1; done
+	for cell in $(CELLS) $(SCHEMATIC_CELLS) $(PARTS); do $(PYTHON) cells/$$cell.py --out build/netlists/$$cell.spice || exit 1; done
 	$(PYTHON) cells/opamp.py --out build/netlists
 
 # Rewrite the committed schematics after a change to their scripts.
 schematics: venv
-	for cell in $(CELLS) $(SCHEMATIC_CELLS); do $(PYTHON) cells/$$cell.py || exit 1; done
+	for cell in $(CELLS) $(SCHEMATIC_CELLS) $(PARTS); do $(PYTHON) cells/$$cell.py || exit 1; done
 	$(PYTHON) cells/opamp.py
 
 extract: venv layout netlists

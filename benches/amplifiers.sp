@@ -1,70 +1,5 @@
 * Amplifiers and bias in the signal path at code 63
-.param vx=0.6
-.param vcm=0.9
-.csparam supply={vdd}
-
-* Resistor groups of 20 kOhm units: R as two groups of four in parallel in series, 2R as four
-.subckt group_r A B VSS
-xfirst1 A m VSS sky130_fd_pr__res_high_po_0p69 l=41.285
-xfirst2 A m VSS sky130_fd_pr__res_high_po_0p69 l=41.285
-xfirst3 A m VSS sky130_fd_pr__res_high_po_0p69 l=41.285
-xfirst4 A m VSS sky130_fd_pr__res_high_po_0p69 l=41.285
-xsecond1 m B VSS sky130_fd_pr__res_high_po_0p69 l=41.285
-xsecond2 m B VSS sky130_fd_pr__res_high_po_0p69 l=41.285
-xsecond3 m B VSS sky130_fd_pr__res_high_po_0p69 l=41.285
-xsecond4 m B VSS sky130_fd_pr__res_high_po_0p69 l=41.285
-.ends group_r
-.subckt group_2r A B VSS
-xfirst A m VSS group_r
-xsecond m B VSS group_r
-.ends group_2r
-
-* Supplies, each cell's own so that its current can be read
-vdd vdd 0 {vdd}
-vsupply_bias vdd vdd_bias 0
-vsupply_a0 vdd vdd_a0 0
-vsupply_a1 vdd vdd_a1 0
-vsupply_a2 vdd vdd_a2 0
-vpd pd 0 0
-vvx vx 0 {vx}
-vvcm vcm 0 {vcm}
-vin in 0 {vcm} ac 1
-
-* Bias
-xbias ib0 ib1 ib2 pd vdd_bias 0 bias
-
-* A0, inverting around VX: RIN, RS and RF0, the ladder's input on VT
-xrin in s0 0 group_r
-xrs s0 0 0 group_2r
-xrf0 vt s0 0 group_r
-xa0 vx a0_inn vt ib0 pd vdd_a0 0 opamp_a0
-vprobe_a0 a0_inn s0 dc 0 ac 0
-iprobe_a0 0 a0_inn dc 0 ac 0
-
-* Ladder at code 63: every leg on S, the termination on G
-xladder vt s s s s s s g 0 r2r_ladder
-
-* S carries the switch bank's 3.4 pF, A1's input and A2's input; G the bank's other side
-cbank_s s 0 3.4p
-cbank_g g 0 3.4p
-
-* A1, transimpedance stage with RF, CF and RC; CF of 2.5 pF holds the loop with 8.5 pF on S
-xa1 vx a1_inn a1_out ib1 pd vdd_a1 0 opamp_a1
-vprobe_a1 a1_inn s dc 0 ac 0
-iprobe_a1 0 a1_inn dc 0 ac 0
-vsense_a1 a1_out out 0
-xrf out s 0 group_r
-xcf out s sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
-xrc s 0 0 group_2r
-
-* A2, follower of S driving G
-xa2 s a2_inn g ib2 pd vdd_a2 0 opamp_a2
-vprobe_a2 a2_inn g dc 0 ac 0
-iprobe_a2 0 a2_inn dc 0 ac 0
-
-* Load
-cload out vcm 5p
-rload out vcm 10k
+.include benches/amplifier_path.spice
 
 .control
 set numdgt=6
@@ -88,7 +23,7 @@ print idd_pd_ua
 alter vpd dc = 0
 
 * A1's closed loop and the whole path, from VIN
-ac dec 20 1 1g
+ac dec 100 1 1g
 let a1_loop_db = db(v(out)/v(vt))
 meas ac a1_loop_low find a1_loop_db at=1
 meas ac a1_loop_high max a1_loop_db
@@ -101,6 +36,13 @@ let path_edge = path_low - 3
 meas ac path_bw when path_db=path_edge fall=last
 let path_bw_mhz = path_bw/1e6
 print a1_peaking_db path_peaking_db path_bw_mhz
+
+* Capacitance at S near A1's crossover: the bank, A1's input and A2's input
+let s_current = i(vsense_bank_s) - i(vprobe_a1) + i(vsense_a2_s)
+let s_capacitance = imag(s_current/v(s))/(2*pi*real(frequency))
+meas ac s_capacitance_at find s_capacitance at=5e6
+let s_capacitance_pf = 1e12*s_capacitance_at
+print s_capacitance_pf
 alter vin ac = 0
 
 * Each amplifier by voltage, then current, injection at its inverting input. The gain is

@@ -89,9 +89,9 @@ def cell_device(cell, instance):
 
 
 def input_device(amplifier):
-    """ngspice path of the device inside an amplifier's input_p instance."""
-    _, model = cell_device(f"opamp_{amplifier}", "xinput_p")
-    return f"@m.x{amplifier}.xinput_p.m{model}"
+    """ngspice path of the device inside an amplifier's input_inp instance."""
+    _, model = cell_device(f"opamp_{amplifier}", "xinput_inp")
+    return f"@m.x{amplifier}.xinput_inp.m{model}"
 
 
 def bench_header(title):
@@ -101,8 +101,20 @@ def bench_header(title):
             *(f".include {ROOT / 'cells' / cell}.spice" for cell in CELLS)]
 
 
+def deck_lines(path):
+    """A deck's lines after its title, with every .include of a project file put in its place."""
+    lines = []
+    for line in path.read_text().splitlines()[1:]:
+        fields = line.split()
+        if fields[:1] == [".include"] and not Path(fields[1]).is_absolute():
+            lines += deck_lines(ROOT / fields[1])
+        else:
+            lines.append(line)
+    return lines
+
+
 def bench_body():
-    return BENCH.read_text().splitlines()[1:]
+    return deck_lines(BENCH)
 
 
 def bench_netlist(replacements):
@@ -225,6 +237,147 @@ def test_loop_gain_method_on_known_loops(tmp_path, ngspice):
         assert printed[f"{name}_pm_deg"] == pytest.approx(margin, abs=KNOWN_MARGIN)
         assert printed[f"{name}_fc_mhz"] == pytest.approx(frequency / 1e6, rel=KNOWN_CROSSING)
         assert printed[f"{name}_gbw_mhz"] == pytest.approx(gain, rel=KNOWN_GAIN)
+
+
+# Known responses
+
+# Decks whose path lines are read: the lines' first and last, and the figures they print
+HEAVY_S = ROOT / "benches" / "studies" / "a1_heavy_s.sp"
+SIGNAL_PATH = ROOT / "benches" / "studies" / "signal_path.sp"
+RESPONSE_DECKS = {
+    "amplifiers": (BENCH, "* A1's closed loop and the whole path, from VIN", "alter vin ac = 0",
+                   {"loop": "a1_peaking_db", "path": "path_peaking_db", "bandwidth": "path_bw_mhz",
+                    "capacitance": "s_capacitance_pf"}),
+    "a1_heavy_s": (HEAVY_S, "* A1's closed loop and the whole path, from VIN", "alter vin ac = 0",
+                   {"loop": "a1_peaking_db", "path": "path_peaking_db", "bandwidth": "path_bw_mhz"}),
+    "signal_path": (SIGNAL_PATH, "* Transfer from VIN", "print gain_low bw_mhz peaking_db",
+                    {"path": "peaking_db", "bandwidth": "bw_mhz"}),
+}
+PEAKING_LIMIT = 1.0             # dB, the row's bound
+PEAKING_TOLERANCE = 0.005       # dB
+BANDWIDTH_TOLERANCE = 0.005     # relative
+LOOP_GAIN = 0.98                # low-frequency gain of the known loop
+INPUT_POLE = 9e6                # Hz, from VIN to VT
+# Capacitances at S in the bank, A1's input and A2's input, unequal so that a wrong sign shows
+S_BRANCHES = {"vsense_bank_s": 3.0e-12, "vprobe_a1": 1.5e-12, "vsense_a2_s": 0.25e-12}
+
+
+def peaking_of(quality):
+    """Peaking in dB of 1/(1 + s/(Q w0) + (s/w0)^2); none up to Q = 1/sqrt(2)."""
+    if quality <= 1 / math.sqrt(2):
+        return 0.0
+    return 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality ** 2)))
+
+
+def quality_for(peaking):
+    """Q whose second-order peaking is the given number of dB, by bisection."""
+    low, high = 1 / math.sqrt(2), 20.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if peaking_of(middle) < peaking else (low, middle)
+    return (low + high) / 2
+
+
+def path_response(frequency, natural, quality):
+    """VOUT/VIN of the known deck: the input pole, then the second-order loop."""
+    ratio = frequency / natural
+    loop = LOOP_GAIN / (1 - ratio ** 2 + 1j * ratio / quality)
+    return loop / (1 + 1j * frequency / INPUT_POLE)
+
+
+def path_figures(natural, quality):
+    """Peaking in dB over the gain at 1 Hz, and the last -3 dB frequency, solved on the formula."""
+    def level(frequency):
+        return 20 * math.log10(abs(path_response(frequency, natural, quality)))
+    grid = np.logspace(0, 9, 90001)
+    levels = np.array([level(frequency) for frequency in grid])
+    top = int(np.argmax(levels))
+    low, high = grid[max(top - 1, 0)], grid[min(top + 1, len(grid) - 1)]
+    for _ in range(100):
+        first, second = low + (high - low) / 3, high - (high - low) / 3
+        low, high = (first, high) if level(first) < level(second) else (low, second)
+    peaking = max(level(low), levels[0]) - level(1.0)
+    edge = level(1.0) - 3
+    above = np.nonzero(levels >= edge)[0][-1]
+    low, high = grid[above], grid[above + 1]
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if level(middle) > edge else (low, middle)
+    return peaking, low
+
+
+def grid_points(lines):
+    """Points a decade of the deck's AC sweep of the path."""
+    found = [re.match(r"ac dec (\d+) ", line) for line in lines]
+    found = [int(match.group(1)) for match in found if match]
+    assert found, "the path lines hold no AC sweep by decades"
+    return found[0]
+
+
+def response_lines(deck, first, last):
+    """A deck's path lines, from their title comment to the given last line."""
+    lines = deck_lines(deck)
+    starts = [index for index, line in enumerate(lines) if line == first]
+    assert len(starts) == 1, f"{deck.name} holds no single block titled {first!r}"
+    end = lines.index(last, starts[0])
+    return lines[starts[0]:end + 1]
+
+
+def response_deck(lines, natural, quality):
+    """The known loop under a deck's path lines; S holds three known capacitances."""
+    capacitance = 1e-12
+    inductance = 1 / ((2 * math.pi * natural) ** 2 * capacitance)
+    resistance = math.sqrt(inductance / capacitance) / quality
+    netlist = ["* Known loop under the path lines",
+               "vin in 0 dc 0.9 ac 1",
+               f"einput input 0 in 0 1",
+               f"rinput input vt 1k",
+               f"cinput vt 0 {1 / (2 * math.pi * INPUT_POLE * 1e3):g}",
+               f"eloop drive 0 vt 0 {LOOP_GAIN:g}",
+               f"rloop drive middle {resistance:.9g}",
+               f"lloop middle out {inductance:.9g}",
+               f"cloop out 0 {capacitance:g}",
+               "* S, driven from VIN through 10 kOhm",
+               "rs in s 10k",
+               f"vsense_bank_s s bank_s 0",
+               f"cbank bank_s 0 {S_BRANCHES['vsense_bank_s']:g}",
+               f"vprobe_a1 a1_inn s 0",
+               f"ca1 a1_inn 0 {S_BRANCHES['vprobe_a1']:g}",
+               f"vsense_a2_s s a2_inp 0",
+               f"ca2 a2_inp 0 {S_BRANCHES['vsense_a2_s']:g}"]
+    return netlist + [".control", "set numdgt=8", *lines, ".endc", ".end"]
+
+
+# Peaking cases, the second-order loop's own peaking in dB, its peak put midway between two
+# points of the deck's sweep where the sweep reads it least
+PEAKING_CASES = {"none": 0.0, "just inside": PEAKING_LIMIT - 0.01, "just past": PEAKING_LIMIT + 0.01,
+                 "high": 3.0}
+
+
+@pytest.mark.parametrize("case", PEAKING_CASES)
+@pytest.mark.parametrize("deck", RESPONSE_DECKS)
+def test_path_lines_on_a_known_loop(tmp_path, ngspice, deck, case):
+    path, first, last, names = RESPONSE_DECKS[deck]
+    lines = response_lines(path, first, last)
+    quality = 0.5 if PEAKING_CASES[case] == 0 else quality_for(PEAKING_CASES[case])
+    points = grid_points(lines)
+    peak = 10 ** ((round(6.7 * points) + 0.5) / points)
+    natural = peak / math.sqrt(max(1 - 1 / (2 * quality ** 2), 1e-9)) if quality > 1 / math.sqrt(2) else peak
+    output = run_deck(tmp_path / "known", response_deck(lines, natural, quality), ngspice)
+    printed = read_figures(output, list(names.values()))
+    loop_peaking = peaking_of(quality)
+    path_peaking, bandwidth = path_figures(natural, quality)
+    print(f"{deck}, {case}: Q {quality:.5f}, f0 {natural / 1e6:.4f} MHz, {points} points a decade; "
+          + ", ".join(f"{name} {value:.6g} printed" for name, value in printed.items())
+          + f"; loop peaking {loop_peaking:.5f} dB, path peaking {path_peaking:.5f} dB, "
+          f"-3 dB at {bandwidth / 1e6:.5f} MHz by formula")
+    if "loop" in names:
+        assert printed[names["loop"]] == pytest.approx(loop_peaking, abs=PEAKING_TOLERANCE)
+        assert (printed[names["loop"]] > PEAKING_LIMIT) == (loop_peaking > PEAKING_LIMIT)
+    assert printed[names["path"]] == pytest.approx(path_peaking, abs=PEAKING_TOLERANCE)
+    assert printed[names["bandwidth"]] == pytest.approx(bandwidth / 1e6, rel=BANDWIDTH_TOLERANCE)
+    if "capacitance" in names:
+        assert printed[names["capacitance"]] == pytest.approx(1e12 * sum(S_BRANCHES.values()), rel=1e-3)
 
 
 # Bench on the cells
@@ -361,10 +514,10 @@ def capacitance_agrees(measured, hand):
 
 
 def test_capacitance_of_a2_input_at_s(tmp_path, ngspice):
-    nodes, _ = cell_device("opamp_a2", "xinput_p")
+    nodes, _ = cell_device("opamp_a2", "xinput_inp")
     device = input_device("a2")
-    netlist = bench_netlist({"xa2": (1, "a2_inp")})
-    netlist += ["* Pin current and drive of S", "vsense_a2 s a2_inp 0", "idrive_s 0 s dc 0 ac 0"]
+    netlist = bench_netlist({})
+    netlist += ["* Drive of S", "idrive_s 0 s dc 0 ac 0"]
     frequency = f"ac lin 1 {DRIVE_FREQUENCY:g} {DRIVE_FREQUENCY:g}"
     capacitances = ["cgg", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo"]
     control = [".control", "set numdgt=6", "alter vin ac = 0",
@@ -385,7 +538,7 @@ def test_capacitance_of_a2_input_at_s(tmp_path, ngspice):
                "* Current into A2's INP for a drive of S",
                "alter idrive_s ac = 1", frequency,
                "let drive_frequency = real(frequency)",
-               "let pin_current_real = real(i(vsense_a2))", "let pin_current_imag = imag(i(vsense_a2))",
+               "let pin_current_real = real(i(vsense_a2_s))", "let pin_current_imag = imag(i(vsense_a2_s))",
                "let s_voltage_real = real(v(s))", "let s_voltage_imag = imag(v(s))",
                "print drive_frequency pin_current_real pin_current_imag s_voltage_real s_voltage_imag",
                ".endc", ".end"]

@@ -2,21 +2,7 @@
 .param vx=0.6
 .param vcm=0.9
 
-* Resistor groups of 20 kOhm units: R as two groups of four in parallel in series, 2R as four
-.subckt group_r A B VSS
-xfirst1 A m VSS sky130_fd_pr__res_high_po_0p69 l=41.285
-xfirst2 A m VSS sky130_fd_pr__res_high_po_0p69 l=41.285
-xfirst3 A m VSS sky130_fd_pr__res_high_po_0p69 l=41.285
-xfirst4 A m VSS sky130_fd_pr__res_high_po_0p69 l=41.285
-xsecond1 m B VSS sky130_fd_pr__res_high_po_0p69 l=41.285
-xsecond2 m B VSS sky130_fd_pr__res_high_po_0p69 l=41.285
-xsecond3 m B VSS sky130_fd_pr__res_high_po_0p69 l=41.285
-xsecond4 m B VSS sky130_fd_pr__res_high_po_0p69 l=41.285
-.ends group_r
-.subckt group_2r A B VSS
-xfirst A m VSS group_r
-xsecond m B VSS group_r
-.ends group_2r
+.include cells/resistor_groups.spice
 
 * Supplies, one sense source for each cell
 vdd vdd 0 {vdd}
@@ -68,7 +54,7 @@ let vout_vcm_mv = 1000*(v(out) - v(vcm))
 print idd_ua a1_dc_ua vout_vcm_mv
 
 * Transfer from VIN
-ac dec 20 1 1g
+ac dec 100 1 1g
 let path_gain = mag(v(out)/v(in))
 let path_db = db(v(out)/v(in))
 meas ac gain_at_1hz find path_gain at=1
