@@ -5,7 +5,7 @@ VGA6 scales a signal around VCM by code/64 with a current-mode R-2R ladder whose
 
 Rows DR-1 to DR-10 come from the first review of the plan. Rows DR-11 to DR-15 come from a second review, which read the plan and the specification without simulating. Each of those was checked here by the shortest calculation or simulation that would show it, and all five held for the plan. Rows DR-16 to DR-18 come from a third review of the plan as changed by DR-11 to DR-15, made by one reviewer given only the requirements and the changed plan. DR-16 set R = 10 kOhm, and the ladder is now built at that value.
 
-Where a row's covering test is not built yet, it names the open issue whose part will carry it, or says that no open issue builds that part yet. Row B-1 was found here, while the ladder was redrawn, and is not part of the plan's reviews. Rows S-1 to S-6 come from a review of the drawn switch bank by one reviewer given the cell's requirements, its sources and its extracted netlist, who simulated copies of the extracted cell at all 30 points. Rows M-1 to M-4 and R4-1 to R4-3 come from the fourth review of the plan, made after the ladder and the switch bank were drawn and measured. Rows R5-1 to R5-10 come from a review of the changed amplifier design at schematic level.
+Where a row's covering test is not built yet, it names the open issue whose part will carry it, or says that no open issue builds that part yet. Row B-1 was found here, while the ladder was redrawn, and row B-2 while the amplifier writer was repaired. Neither is part of the plan's reviews. Rows S-1 to S-6 come from a review of the drawn switch bank by one reviewer given the cell's requirements, its sources and its extracted netlist, who simulated copies of the extracted cell at all 30 points. Rows M-1 to M-4 and R4-1 to R4-3 come from the fourth review of the plan, made after the ladder and the switch bank were drawn and measured. Rows R5-1 to R5-10 come from a review of the changed amplifier design at schematic level. Rows T4-1 to T4-7 correct the plan after the amplifiers were measured at schematic level, and T4-1 withdraws R4-1's ceiling of 75 minutes.
 
 Findings
 --------
@@ -37,7 +37,7 @@ Findings
    * - DR-4
      - The offset budget left out the resistor ratios and used the wrong noise gain for A1, so 3 sigma comes to 9.2 mV, and a 10/10 um input pair alone gives 12 mV.
      - high
-     - Ratio resistors as 2 x 2 series-parallel units, input devices of about 950 um2, systematic offset under 1 mV.
+     - Ratio resistors as 2 x 2 series-parallel units, input devices of about 950 um2 (sized as 960 um2), systematic offset under 1 mV.
      - Not built yet: ``vga6:spec:output_offset``, ``vga6:spec:output_offset_corners``, ``luflad:mc:500_samples``.
    * - DR-5
      - Large input pairs put 1.1 to 3 pF on S and S0, a pole near 12 MHz that takes the phase margin.
@@ -127,6 +127,11 @@ Found while building
      - medium
      - Not decided here, as it belongs to the amplifiers' resistors. Two parallel quads in series give 10 kOhm from 8 units with a mismatch of 1/sqrt(8) of a unit's, which meets the offset budget's half, at 8 more units for A0 and 4 more for A1. A parallel pair keeps 2 units per R but has 1/sqrt(2) of a unit's mismatch, not half, which raises the RF-against-RC and RIN-against-RS terms of the offset budget.
      - Shown by enumerating every series-parallel network of 1 to 8 equal units. ``benches/amplifiers.sp`` and the path study build RF, RC, RF0, RIN and RS this way. Not built yet: the offset rows (``vga6:spec:output_offset``) carry the result.
+   * - B-2
+     - CF of 2.5 pF is written in ``benches/amplifier_path.spice`` and the path study as one sky130_fd_pr__cap_mim_m3_1 of 35.4 x 35.4 um, past the 30 um a side that the kit's device generator allows (``sky130_fd_pr__cap_mim_m3_1_defaults`` in the kit's Magic set-up). Found while the amplifier writer's Miller sizes were given their check.
+     - low
+     - When CF is drawn, it is split into capacitors of at most 30 um a side in parallel, and the benches take the same split.
+     - ``tests/test_schematic_writers.py`` holds the amplifiers' own Miller capacitors to 2 to 30 um. Not built yet: CF is drawn with the amplifiers' layout (issue 16).
 
 Switch bank review
 ------------------
@@ -208,13 +213,13 @@ Rows M-1 to M-4 came from measurements of the drawn ladder and switch bank, and 
    * - R4-1
      - The CI table adds up to 146 core-minutes, past the plan's first ceiling of 60 minutes on 2 cores, and its 20 s for a static run on the extracted block is probably low.
      - high
-     - The ceiling is 75 minutes with every row at all its points and samples. The first static run on the extracted block is timed before any other block bench is written.
+     - Withdrawn by T4-1. As first written, the ceiling was raised to 75 minutes, which eased the specification's own limit of 60 minutes. The ceiling is 60 minutes on 2 cores. The first static run on the extracted block is still timed before any other block bench is written.
      - CI's recorded time in ``doc/runs.md``. Not built yet: the timed first static run (``vga6:spec:gain_step_dnl`` and the other static rows).
    * - R4-2
      - A2's input also sits on S, so S carries 7.5 to 8.5 pF, and a CF sized for 6 pF peaks by 1.35 to 1.7 dB.
      - medium
      - A2's input devices are a quarter of the others' area with their well tied to their source, and CF is sized for 8.5 pF.
-     - ``target_a1_phase_margin`` and ``target_a1_peaking`` hold A1's loop on the schematic with the bank's 3.4 pF and both amplifiers' inputs at S, and ``tests/test_amplifier_checks.py`` measures A2's input at S at 5 MHz as 112 fF, far less than the 1 to 2.5 pF estimated, because its well sits on its source (``doc/runs.md``). Not built yet: ``vga6:spec:gain_peaking`` and ``vga6:spec:bandwidth``.
+     - ``target_a1_phase_margin`` and ``target_a1_peaking`` hold A1's loop on the schematic with the bank's 3.4 pF and both amplifiers' inputs at S, and ``tests/test_amplifier_checks.py`` measures A2's input at S at 5 MHz as 101.9 fF, far less than the 1 to 2.5 pF estimated, because its well sits on its source (``doc/runs.md``). Not built yet: ``vga6:spec:gain_peaking`` and ``vga6:spec:bandwidth``.
    * - R4-3
      - startup clears power-down once and never sets it through the port, so a power-down latch that cannot be written to 1 passes serial_load.
      - low
@@ -239,7 +244,7 @@ Rows R5-1 to R5-10 come from one reviewer given only the requirements of the amp
      - The kit gives pfet_01v8_lvt 10.89 mV um, so a pair of 960 um2 devices alone has 0.497 mV of sigma and A2's pair 0.99 mV. The offset rows' limits leave nothing for the other devices, which add 0.3 to 0.9 mV. The reviewer's sum with the plan's gains puts 2.68 mV of sigma on VOUT at code 63, against 2.266 mV in the note. Checked by the reviewer from the model file and by calculation.
      - high
      - Not fixed: larger input pairs load S and S0, and larger current sources need more current in the fold's cascodes. The three offset-sigma rows stay listed with signoff's figures, 0.629, 0.571 and 1.435 mV. The NMOS units are 8/8 um, which took the sinks' share from 1.1 mV to 0.31 mV.
-     - ``benches/studies/pair_mismatch.py`` measures the pairs alone, 0.45 and 0.81 mV over four runs of 40 samples, so the rest of A0 and A1 must stay under 0.22 mV. Attempt 6, with larger sinks and top devices, reached 0.51 and 0.54 mV but took A0's and A1's phase margin to 45 and 48 deg. ``target_a0_offset_sigma``, ``target_a1_offset_sigma`` and ``target_a2_offset_sigma`` print the amplifiers' figures, listed in ``signoff/pending``. The scratch samples put 2.60 mV on VOUT at code 63. Not built yet: ``vga6:spec:output_offset`` on the block.
+     - ``benches/studies/pair_mismatch.py`` measures the pairs alone. A diode-connected pfet_01v8_lvt moves its gate 0.91 V per volt of threshold, so the pairs come to 0.453 and 0.905 mV over many seeds, and the rest of A0 and A1 must stay under 0.21 mV (``doc/runs.md``, "Pair mismatch"). Attempt 6, with larger sinks and top devices, reached 0.51 and 0.54 mV but took A0's and A1's phase margin to 45 and 48 deg. ``target_a0_offset_sigma``, ``target_a1_offset_sigma`` and ``target_a2_offset_sigma`` print the amplifiers' figures, listed in ``signoff/pending``. The scratch samples put 2.60 mV on VOUT at code 63. Not built yet: ``vga6:spec:output_offset`` on the block.
    * - R5-2
      - The PMOS finger of 2/0.5 um has a lower source-gate voltage than 4/1 um at the same current, 0.300 against 0.368 V at fs, 125 C, so the top device and its cascode may not both saturate under the output PMOS gate. From the reviewer's run of the two devices.
      - high
@@ -285,3 +290,53 @@ Rows R5-1 to R5-10 come from one reviewer given only the requirements of the amp
      - low
      - None; the reviewer's estimate keeps the DNL row within its limit.
      - Not built yet: ``vga6:spec:gain_step_dnl_mismatch`` on the block.
+
+Corrections after the amplifiers' schematic runs
+-------------------------------------------------
+
+Rows T4-1 to T4-7 correct the plan after the amplifiers and the bias were measured at schematic level, from a CI run on 2 cores, fresh-seed mismatch draws, independent decks and a new user's trial of the repository. None eases a requirement or a limit, and T4-1 withdraws R4-1's ceiling of 75 minutes, which did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 25 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - T4-1
+     - The specification gives CI 60 minutes, but R4-1 set 75 minutes on 2 cores as the plan's own ceiling, and the CI table then added up to 146 core-minutes.
+     - high
+     - 60 minutes on 2 cores: 120 core-minutes the ceiling and 110 the budget, every row at all its points and samples, none moved out of CI.
+     - CI timed on 2 cores in ``doc/runs.md`` ("CI on 2 cores"), whose earlier paragraphs now name the 60 minutes. Each bench's share of a CI run on 2 cores against the plan's table is recorded by issue 24.
+   * - T4-2
+     - 15 of the 110 ``switch_ladder`` runs of a CI run fell into gmin stepping, and 11 of them took 1,114 of the bench's 2,589 core-seconds.
+     - high
+     - Find why Newton cannot settle at those points and bring every run out of gmin stepping without moving its figures.
+     - Not built yet: issue 24 carries it. What is known so far is in ``doc/runs.md`` ("One switch_ladder run").
+   * - T4-3
+     - A fault whose row runs at 30 points costs 30 runs, although one failing point proves the catch.
+     - medium
+     - Each bench fault fails an own row of the same figure and limit at one point: the MSB step's DNL at tt, 27 C, 1.8 V, and the bandwidth where its row reads least.
+     - Not built yet: ``luflad:fault:msb_leg_short`` and ``luflad:fault:bias_mirror_quartered`` in ``signoff/pending``. Both need the static bench, which no open issue builds yet.
+   * - T4-4
+     - ``target_a1_peaking`` and the amplifier bench said that S carries 8.5 pF, but the bench holds the bank's 3.4 pF and the amplifiers' own inputs, so the row read 0 dB at a lighter load than it named.
+     - medium
+     - The row and the bench say what S holds, the bench prints it as ``s_capacitance_pf``, and A1's loop is run once at all 30 points with S raised to 8.5 pF.
+     - ``s_capacitance_pf`` prints 5.05 pF at tt, 27 C, 1.8 V, and ``benches/studies/a1_heavy_s.sp`` at 8.5 pF gave at least 62.4 deg of phase margin and at most 0.046 dB of peaking at the 30 points (``doc/runs.md``, "Capacitance at S, and A1's loop with 8.5 pF"). ``tests/test_amplifier_checks.py::test_path_lines_on_a_known_loop`` holds the peaking, bandwidth and capacitance lines to their formulas. It found that the bench's sweep of 20 points a decade read a peaking of 1.01 dB as 0.9966 dB, and the bench now sweeps 100.
+   * - T4-5
+     - The path study "with the drawn switch bank" was run with ``signoff sim --schematic``, which simulates every cell's schematic, so the drawn bank was not in it.
+     - medium
+     - Run the study again without ``--schematic``, with the drawn ladder and bank extracted and the amplifiers as schematics, and record both.
+     - ``doc/runs.md`` ("The signal path at two points"): 5.04 and 5.26 MHz with the extracted cells, 4.96 and 5.17 MHz with the schematics, at tt, 27 C, 1.8 V and ss, 125 C, 1.62 V, with no peaking.
+   * - T4-6
+     - The kit's pfet_01v8_lvt coefficient of 10.89 mV um gives a 960 um2 pair 0.50 mV of sigma alone, so the amplifiers' offset rows of 0.5 and 1 mV are out of reach with the other devices' share.
+     - medium
+     - None for the limits. The rows stay open with their best figures, and the block's samples and ``make mc`` decide the output offset row.
+     - ``target_a0_offset_sigma`` to ``target_a2_offset_sigma`` and their open rows in ``signoff/pending``. ``doc/amplifiers.md`` gives each device group's share and the projected output offset. Not built yet: ``vga6:spec:output_offset`` on the block and ``luflad:mc:500_samples``.
+   * - T4-7
+     - The supply row is judged at VIN = VCM, but with VIN at the top of its range A1 sources its peak and the path draws more.
+     - low
+     - None for the row. The datasheet gives the supply current at both ends of the input range as well.
+     - Not built yet: the static bench's supply figures at the input extremes and the datasheet (``vga6:spec:supply_current``, ``luflad:views:datasheet``). No open issue builds them yet.

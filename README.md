@@ -54,7 +54,7 @@ The state below is that of the sign-off run of the last CI run recorded in `doc/
 |---|---|---|
 | Block rows of `signoff/vga6.limits.toml` (12 binding, 3 stretch) | none | all 12 binding rows, as the block and its `static`, `thd` and `startup` benches are not built |
 | Primitive rows of `signoff/primitives.limits.toml` | none | all 5, as the generators at three parameter sets are not built |
-| The project's own `target_...` rows of the amplifiers and the bias in `signoff/vga6.toml` (21) | 18 on the schematic | all 21 on the layout, which is not drawn. On the schematic, the offset sigma of the three amplifiers (0.63, 0.57 and 1.44 mV against 0.5, 0.5 and 1 mV) is a listed miss, because the input pairs alone are at those limits |
+| The project's own `target_...` rows of the amplifiers and the bias in `signoff/vga6.toml` (21) | 18 on the schematic | all 21 on the layout, which is not drawn. On the schematic, the offset sigma of the three amplifiers (0.63, 0.57 and 1.44 mV against 0.5, 0.5 and 1 mV) is missed, because the input pairs alone are near those limits, and each of the three has an open row of its own |
 | The project's own `target_...` rows of the switch bank and ladder in `signoff/vga6.toml` | 6 of 7 | none. The seventh, `target_switch_s_capacitance`, is a stretch row that gates nothing, and reads five to six times the plan's 0.6 pF (row S-1 of `doc/design_review.rst`) |
 
 The figures of each row, at all its points, and the run that made them are in `doc/runs.md`.
@@ -74,7 +74,7 @@ Other targets: `make venv` makes `.venv` alone, `make layout` writes every GDS i
 
 ## Working with the sign-off
 
-The sign-off stage of the last recorded CI run took about 22 minutes on 2 cores, nearly all of it in the switch benches (`doc/runs.md`, "CI on 2 cores"). It empties and then fills `build/signoff/vga6/`.
+CI must end within 60 minutes on a machine of 2 cores, the specification's limit. The times of each recorded CI run, with its sign-off stage and the benches' shares, are in `doc/runs.md` ("CI on 2 cores"). A sign-off run empties and then fills `build/signoff/vga6/`.
 
 | Path under `build/signoff/vga6/` | Contents |
 |---|---|
@@ -82,13 +82,30 @@ The sign-off stage of the last recorded CI run took about 22 minutes on 2 cores,
 | `spec/table.md`, `spec/values.csv` | Each row's figure at each point and sample |
 | `spec/BENCH/POINT/` | One run: the deck as signoff wrote it (`run.sp`), ngspice's log (`run.log`), the files the deck wrote, and the post script's log (`post.log`) |
 
-To run one bench alone while you work, name it and, if you like, one point:
+To run one bench alone while you work, build the layouts and netlists that signoff reads, then name the bench and, if you like, one point:
 
+    make layout netlists
     signoff sim signoff/vga6.toml switch_ron --corner tt --at temp=27 --at vdd=1.8
 
-It prints the bench's figures and each of its rows' verdicts, and leaves its runs in `build/signoff/vga6.sim.switch_ron/spec/`. Without `--corner` and `--at` it runs every point of the bench's rows, and a row with samples runs them too, unless you give `--samples 0`. `--schematic` runs the schematics in `cells/` in place of the extracted cells. Its last line says that it is not a sign-off.
+It prints the bench's figures and each of its rows' verdicts, and leaves its runs in `build/signoff/vga6.sim.switch_ron/spec/`. Without `--corner` and `--at` it runs every point of the bench's rows, and a row with samples runs them too, unless you give `--samples 0`. A bench that no row uses, such as a study, runs at the points you give with `--corner` and `--at`, where `--at temp=-40,27,125` takes a list. `--schematic` swaps every drawn cell for its schematic in `cells/`, the ladder and the switch bank included, so to run the drawn cells give no `--schematic`. The cells that have no layout yet always run as schematics. Its last line says that it is not a sign-off.
 
-`make test` ends with pytest's summary. A listed miss is a test that fails today and stays in the suite as an expected failure, so that CI prints it (XFAIL, with its reason) without failing. Each one is listed in `doc/runs.md` ("Listed misses") with its best figure, and one that concerns the specification has a row in `signoff/pending` too.
+`make test` ends with pytest's summary. Two kinds of miss are kept in view, and neither fails CI:
+
+| Kind | Where | What it is |
+|---|---|---|
+| Listed miss | the test suite, printed as XFAIL with its reason | A test case that fails today and stays in the suite as an expected failure. Each one is in `doc/runs.md` ("Listed misses") with its best figure |
+| Open row | `signoff/pending` | A row, cell or fault of the specification, or one of the project's own `target_...` rows, that is not met yet. Its reason gives the best figure where one exists |
+
+A listed miss that concerns the specification also has an open row.
+
+## Running the package's commands
+
+The `python -m` lines of this README and the cells' writer scripts run with the Python of `.venv`, from the project's root with the root on PYTHONPATH, as the Makefile runs them:
+
+    PYTHONPATH=. .venv/bin/python -m luflad.linearity levels FILE --bits 6
+    PYTHONPATH=. .venv/bin/python cells/bias.py --out build/bias.spice
+
+A writer in `cells/` writes the committed netlist beside itself when you give no `--out`, and `make schematics` runs them all that way. `cells/opamp.py` writes its three amplifiers into a folder, and the other writers write one file. A writer refuses, in one line with exit status 2 and without writing anything, an `--out` of the wrong kind (a file for `cells/opamp.py`, a folder for the others) or a place it cannot write. It stops with an error that names the entry when its size table holds a value that the design or the kit does not allow, such as a misspelt well, an odd top count, or a Miller side outside 2 to 30 um.
 
 ## Tools
 
@@ -177,7 +194,9 @@ Your benches reduce their levels and waveforms with two modules of the package, 
     python -m luflad.linearity levels FILE --bits N [--ideal-zero V --ideal-step V]
     python -m luflad.linearity histogram FILE --bits N [--sine-amplitude LSB]
 
-FILE holds two columns, the code and its level or hits, with `#` comments. Levels run from code 0 to 2^n - 1 and hits from code 1 to 2^n - 2, without a gap, in any row order.
+FILE holds two columns, the code and its level or hits, with `#` comments. Levels run from code 0 to 2^n - 1 and hits from code 1 to 2^n - 2, without a gap, in any row order. When the codes do not fit the stated resolution, the refusal says what is wrong: a histogram code of 0 or 2^n - 1 is named as not a hit code, a levels file whose lowest code is not 0 is named as missing code 0, and a gap is named by its first missing code.
+
+Every number option takes a negative value in exponent form, as `--ideal-step -1e-3` or `--ideal-step=-1e-3`. Write options in full, because an abbreviated option such as `--ideal-st` is refused with exit 2. The ideal step must have the sign of the transfer, so for a falling transfer you give a negative `--ideal-step`. A step of the opposite sign is refused with exit 1, in `from_levels` as on the command line, rather than read as a gain error of twice the span.
 
 | Figure | Meaning |
 |---|---|
@@ -193,7 +212,7 @@ The record's floor is what harmonics 2 to 5 would hold if each of their four bin
 
     python -m luflad.spectrum FILE --cycles 3 [--name thd_dbc]
 
-FILE holds the evenly spaced (time, value) rows that ngspice's `wrdata` writes. The printed figure is `thd_dbc`, or the name you give.
+FILE holds the evenly spaced (time, value) rows that ngspice's `wrdata` writes. The printed figure is `thd_dbc`, or the name you give. Because `wrdata` ends every row with a line end, a file whose last line has none is refused as cut, by the same reader that `luflad.switch_bench` uses.
 
 | Record | Exit | Standard output | Standard error |
 |---|---|---|---|

@@ -20,7 +20,7 @@ The first stage is a pfet_01v8_lvt input pair folded into cascoded NMOS sinks, w
 
 The supply sets the device choices. At 1.62 V and -40 C the two output gates' source-gate voltages and the floating control must fit under the supply, and at 125 C the PMOS output's source-gate voltage must still leave room for the top current source and its cascode. Both output devices and the floating control are therefore LVT. The output PMOS runs at a high current density (2/0.5 um a finger), and each PMOS of the control and its replica sits in its own well on its source. The top devices' drain voltage is set by a drop of six 20 kOhm units above a replica of their cascode, so that it follows the bias current and not a threshold.
 
-Every NMOS current unit is an nfet_01v8 of 8/8 um, and each sink of A0 and A1 is four of them, so that the sinks add about 0.3 mV of input offset to the input pair's 0.45 mV. The kit scales a device's mismatch by 1/sqrt(mult) and ignores m=, so the schematics write mult= equal to m= on every device of several fingers.
+Every NMOS current unit is an nfet_01v8 of 8/8 um, and each sink of A0 and A1 is four of them, so that the sinks add less to the input offset than the input pair does (see Offset). The kit scales a device's mismatch by 1/sqrt(mult) and ignores m=, so the schematics write mult= equal to m= on every device of several fingers.
 
 | Size | Input devices, each | Well of the input pair | Tail | Sinks, each | Output fingers | Miller capacitors | Nulling resistor |
 |---|---|---|---|---|---|---|---|
@@ -28,17 +28,43 @@ Every NMOS current unit is an nfet_01v8 of 8/8 um, and each sink of A0 and A1 is
 | `opamp_a1` | 8 x 60/2 um, 960 um2 | VDD | 15 uA | 10 uA | 13 | two of 15.5 x 15.5 um | 40 kOhm |
 | `opamp_a2` | 8 x 15/2 um, 240 um2 | the common source | 5 uA | 5 uA | 4 | two of 15.5 x 15.5 um | 40 kOhm |
 
-`bias` is a beta multiplier in weak inversion with one high_po unit of 27.4 kOhm, NMOS cascodes on its core, three cascoded LVT PMOS outputs, a start-up that kicks both gate lines and is held off by a sense device once the core runs, and clamps for PD. Its current follows n Ut ln(8)/R, so it rises with temperature.
+`bias` is a beta-multiplier reference in weak inversion with one high_po unit of 27.4 kOhm, NMOS cascodes on its core, three cascoded LVT PMOS outputs, a start-up that kicks both gate lines and is held off by a sense device once the core runs, and clamps for PD. Its current follows n Ut ln(8)/R, so it rises with temperature.
+
+## Offset
+
+The three offset-sigma rows are missed on the schematic, and each has an open row in `signoff/pending`. Over signoff's 40 samples at tt, 27 C, 1.8 V, A0, A1 and A2 read 0.629, 0.571 and 1.435 mV against their targets of 0.5, 0.5 and 1 mV. The systematic offsets are met, within 0.13 mV at all 30 points.
+
+The input-referred offset of A0 and A1 is the sum in quadrature of three groups of devices. Each share below uses the kit's own threshold coefficient from `models_global.spice`.
+
+| Group | Coefficient | Share in A0 and A1 | Where the share comes from |
+|---|---|---|---|
+| Input pair, pfet_01v8_lvt, 960 um2 a device | 10.89 mV um, times a gate gain of 0.912 | 0.453 mV | The pair study measures the gate gain, and the kit's formula times that gain gives the share (`doc/runs.md`, "Pair mismatch") |
+| Folding sinks, nfet_01v8, 4 units of 8/8 um | 3.356 mV um | 0.27 mV | The sensitivity run of `doc/runs.md` gave 0.31 mV with a coefficient of 3.9 mV um, scaled here to the kit's |
+| Top mirror, pfet_01v8 | 5.856 mV um | 0.29 mV | The same run gave 0.25 mV with 5.0 mV um, scaled here to the kit's |
+| All three | | 0.60 mV | Sum in quadrature, against 0.629 and 0.571 mV from the samples |
+
+The gate gain is the gate shift of a diode-connected device per volt of its threshold. The kit's pfet_01v8_lvt bins have a negative mobility coefficient ua, so a higher threshold raises the mobility and gives back about 9% of the shift. The pair study's effective coefficient of 9.9 mV um is the kit's 10.89 times that gain. The sensitivity run's 11.6 mV um for pfet_01v8_lvt came from one scratch draw of 40 samples, and is not used here.
+
+A2's input pair has a quarter of the area, and its gate gain of 0.911 gives it 0.905 mV. Its first stage has a third of A0's gm, so its sinks and top mirror weigh three times as much, 1.2 mV against A0's 0.40 mV. With the pair that makes 1.50 mV, against the samples' 1.435 mV.
+
+At code 63 the bench's 40 samples put VOUT - VCM at a mean of +0.30 mV and a sigma of 1.94 mV, so the mean plus three sigma is 6.1 mV against the specification's 10 mV row (`vga6:spec:output_offset`). The bench's VX is an ideal source, so the divider's 0.60 mV of the plan's budget is not in it. With it in quadrature the sigma is 2.03 mV and the mean plus three sigma 6.4 mV. The block's own 80 samples and `make mc` decide the row.
+
+## Headroom
+
+The headroom run of `doc/runs.md` read |VDS| - |VDSAT| of every amplifier device that is not diode-connected, at the 30 points. The floating source of the mirror branch (`floating_mirror_n` and `floating_mirror_p`) runs in triode at ss, -40 C, 1.62 V, with 16 mV across it. The mirror side's NMOS cascode (`cascode_n_mirror`) keeps 8.7 mV at sf, 125 C, 1.62 V, and the output side's PMOS cascode of A0 and A2 17 mV at fs, 125 C, 1.62 V. The rows still hold there: the DC gain reads at least 78.3 dB and the systematic offset stays within 0.13 mV.
 
 ## Benches
 
 | Bench | Contents | Figures |
 |---|---|---|
-| `benches/amplifiers.sp` | A0 with RIN, RS and RF0, the ladder at code 63, A1 with RF, CF of 2.5 pF and RC, A2 following S into G, the bias, 3.4 pF for the switch bank on S and on G, and the load | offsets, supply current active and with PD high, each amplifier's gain at 1 Hz and at 1 MHz, its phase margin and crossover, A1's peaking, the path's bandwidth and peaking |
-| `benches/studies/signal_path.sp` | The same path with the drawn switch bank, run only by `signoff sim` | bandwidth, peaking, supply current, VOUT - VCM |
+| `benches/amplifiers.sp` | A0 with RIN, RS and RF0, the ladder at code 63, A1 with RF, CF of 2.5 pF and RC, A2 following S into G, the bias, 3.4 pF for the switch bank on S and on G, and the load. Its netlist is `benches/amplifier_path.spice` | offsets, supply current active and with PD high, each amplifier's gain at 1 Hz and at 1 MHz, its phase margin and crossover, A1's peaking, the path's bandwidth and peaking, and the capacitance at S (`s_capacitance_pf`) |
+| `benches/studies/a1_heavy_s.sp` | The same netlist with a capacitor added to S so that S holds 8.5 pF, the plan's full load, run only by `signoff sim` | A1's peaking, phase margin and crossover, the path's bandwidth and peaking |
+| `benches/studies/signal_path.sp` | The same path with the switch bank in place of its capacitance, run only by `signoff sim`, with the drawn ladder and bank extracted unless you give `--schematic` | bandwidth, peaking, supply current, VOUT - VCM |
 | `benches/studies/bias_reference.sp` | The bias alone, run outside signoff at each corner | IB0 over temperature and supply, the cell's current, start-up, PD |
 | `benches/studies/pair_mismatch.py` | Writes a deck of 40 copies of each device pair at tt_mm, run by `make studies` | the pair sigma of an nfet written with m= and one instance a finger, and of the input pairs of A0, A1 and A2 |
 
-RIN, RF0 and RF are eight 20 kOhm units each, two groups of four in parallel in series, and RS and RC sixteen. The loop gain of each amplifier is measured by a voltage and then a current injection at its inverting input, T = (Tv Ti - 1)/(Tv + Ti + 2), and the phase margin is 180 degrees plus the phase of T where |T| = 1. The open-loop gain is read during the same voltage injection, where nothing else drives the amplifier's output, and the gain-bandwidth is |A| at 1 MHz times 1 MHz.
+RIN, RF0 and RF are eight 20 kOhm units each, two groups of four in parallel in series, and RS and RC sixteen. The groups are written by `cells/resistor_groups.py` into `cells/resistor_groups.spice`, which the benches include, so the unit's length comes from the resistor generator. The loop gain of each amplifier is measured by a voltage and then a current injection at its inverting input, T = (Tv Ti - 1)/(Tv + Ti + 2), and the phase margin is 180 degrees plus the phase of T where |T| = 1. The open-loop gain is read during the same voltage injection, where nothing else drives the amplifier's output, and the gain-bandwidth is |A| at 1 MHz times 1 MHz.
 
-To run the bench while designing, use `signoff sim signoff/vga6.toml amplifiers --schematic`, with `--corner` and `--at` as for the other benches.
+S holds the bank's 3.4 pF and the inputs of A1 and A2, about 5 pF in all, so `target_a1_peaking` is judged at that load and not at the plan's 8.5 pF. The bench sweeps the path at 100 points a decade, because 20 points a decade read a peaking of 1.01 dB as 0.9966 dB (`doc/runs.md`, "The path lines on a known loop").
+
+To run the bench while designing, build the netlists with `make layout netlists` and use `signoff sim signoff/vga6.toml amplifiers --schematic`, with `--corner` and `--at` as for the other benches. The studies run the same way at the points you name, for example `signoff sim signoff/vga6.toml a1_heavy_s --schematic --at temp=-40,27,125 --at vdd=1.62,1.98` for all 30 points.

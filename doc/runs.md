@@ -14,11 +14,11 @@ Each row is one run of `.ci/run` in a fresh clone of the named commit, with a co
 
 The thread setting changed nothing that these runs can show, because the ngspice processes that signoff starts already ran one thread each. signoff gives ngspice its own `.spiceinit` through SPICE_USERINIT_DIR (`build/signoff/vga6/spice/.spiceinit`), whose first line is `set num_threads=1`, and `.ci/run` exports OMP_NUM_THREADS=1. Three ngspice processes, one of each CI run, were looked at in `/proc` while they ran, and each had one thread. The setting stays, so that the configuration does not rest on signoff's own default. The cost of idle threads shows only when ngspice is started directly in a copy of a run folder, without that environment, as in the next table.
 
-A fourth run, of 872843c (the amplifiers, the bias and their 21 target rows), was made on all 8 cores of the machine, not on 2, as `env -u HOME CI=true /usr/bin/time -f "%e %U %S" bash .ci/run` in a fresh clone. It took 498 s and 2854 core-seconds, with 127 s of tests (516 passed, 3 listed misses) and 346 s of sign-off's spec stage, and ended `SIGNOFF OPEN`. Spread over 2 cores, that CPU time alone is 24 minutes, against the ceiling of 75.
+A fourth run, of 872843c (the amplifiers, the bias and their 21 target rows), was made on all 8 cores of the machine, not on 2, as `env -u HOME CI=true /usr/bin/time -f "%e %U %S" bash .ci/run` in a fresh clone. It took 498 s and 2854 core-seconds, with 127 s of tests (516 passed, 3 listed misses) and 346 s of sign-off's spec stage, and ended `SIGNOFF OPEN`. Spread over 2 cores, that CPU time alone is 24 minutes, against the specification's 60.
 
-A fifth run, of 1660f19 (the amplifiers' new sizes, mult= on their fingers and the pair study), was made the same way on all 8 cores. It took 805 s and 4447 core-seconds, with 172 s of tests (536 passed, 2 listed misses) and 602 s of sign-off's spec stage, and ended `SIGNOFF OPEN`. By their folders' file times the 110 switch_ladder runs took 498 s of the spec stage and the 71 amplifier runs 85 s. Scratch simulations of the amplifiers shared the machine for about two minutes of it. Spread over 2 cores, the CPU time is 37 minutes, against the ceiling of 75. A run of 8fb4793, with the same design and nothing else of the project's running, took 718 s and 4166 core-seconds, with 178 s of tests and 506 s of spec stage, 413 s of it in the switch_ladder runs and 79 s in the amplifier runs: 35 minutes on 2 cores.
+A fifth run, of 1660f19 (the amplifiers' new sizes, mult= on their fingers and the pair study), was made the same way on all 8 cores. It took 805 s and 4447 core-seconds, with 172 s of tests (536 passed, 2 listed misses) and 602 s of sign-off's spec stage, and ended `SIGNOFF OPEN`. By their folders' file times the 110 switch_ladder runs took 498 s of the spec stage and the 71 amplifier runs 85 s. Scratch simulations of the amplifiers shared the machine for about two minutes of it. Spread over 2 cores, the CPU time is 37 minutes, against the specification's 60. A run of 8fb4793, with the same design and nothing else of the project's running, took 718 s and 4166 core-seconds, with 178 s of tests and 506 s of spec stage, 413 s of it in the switch_ladder runs and 79 s in the amplifier runs: 35 minutes on 2 cores.
 
-The DC sweep took the spec stage from 1797 s to 1308 s. The tests grew by 80 s, nearly all of it `tests/test_switch_ladder_forms.py`. CI now takes 46 core-minutes, 24 minutes on 2 cores, against the plan's ceiling of 75 minutes.
+The DC sweep took the spec stage from 1797 s to 1308 s. The tests grew by 80 s, nearly all of it `tests/test_switch_ladder_forms.py`. CI now takes 46 core-minutes, 24 minutes on 2 cores, against the specification's 60 minutes. (These paragraphs first named a ceiling of 75 minutes, which row T4-1 of `doc/design_review.rst` withdraws.)
 
 ## One switch_ladder run
 
@@ -34,7 +34,7 @@ Each row is three runs of `/usr/bin/time ngspice -b run.sp` in a copy of a sign-
 
 In these copies, which run without signoff's compatibility mode (below), the two forms differ by 2.5e-5 LSB in dnl_lsb, not by less than the sixth digit. As signoff ran them, in the first and third CI runs, they differ by 3.6e-6 LSB at this point (-0.0291025 and -0.0290989 LSB) and give the same dnl_lsb at mismatch sample 1 (-0.112492 LSB). Both were run once more with reltol=1e-8 and abstol=1e-15 in place of the bench's reltol=1e-5, in scratch folders built as `tests/test_switch_ladder_forms.py` builds its own, and both then gave -0.0290778 LSB within 2e-7. The DC sweep, which starts each code from its neighbour's solution, is the closer of the two at the bench's tolerance. `tests/test_switch_ladder_forms.py` holds the two forms to 1e-4 LSB at every code, at the nominal point and at one mismatch sample, and printed at most 3.3e-5 LSB.
 
-As signoff runs it, the bench costs about twice the figures above. `taskset -c 0,1 /usr/bin/time signoff sim signoff/vga6.toml switch_ladder --corner tt --at temp=27 --at vdd=1.62`, with nothing else of the project's running, took 418 s and 809 core-seconds for its 41 runs (the point and 40 mismatch samples), 19.7 core-seconds a run. In a copy of one of its folders the deck took 3252 iterations with signoff's `.spiceinit` and 1834 with a `.spiceinit` that only sets one thread. The line that makes the difference is `set ngbehavior=hsa`: with it and the thread line alone the run took 3252 iterations too. Under it the iterations do not follow the number of bits that change. A sweep in Gray-code order, one bit a step, took 3192, and a sweep of 41 points that all stay at code 0 (index 0 to 0.4) took 20 iterations a point, against 2.6 without the line. Scratch decks outside the project show the same on a small scale: a DC sweep of a resistor divider took 3 iterations a point under it and 2 without it. Raising reltol from 1e-5 to 1e-4 saved under 2% of the iterations. The plan's CI table gives `switch_ladder` 110 runs of 11 core-seconds, 20 core-minutes, and the third CI run spent about 41 core-minutes in them by their folders' file times, so the bench is over its share while CI as a whole is at 46 of its 150 core-minutes.
+As signoff runs it, the bench costs about twice the figures above. `taskset -c 0,1 /usr/bin/time signoff sim signoff/vga6.toml switch_ladder --corner tt --at temp=27 --at vdd=1.62`, with nothing else of the project's running, took 418 s and 809 core-seconds for its 41 runs (the point and 40 mismatch samples), 19.7 core-seconds a run. In a copy of one of its folders the deck took 3252 iterations with signoff's `.spiceinit` and 1834 with a `.spiceinit` that only sets one thread. The line that makes the difference is `set ngbehavior=hsa`: with it and the thread line alone the run took 3252 iterations too. Under it the iterations do not follow the number of bits that change. A sweep in Gray-code order, one bit a step, took 3192, and a sweep of 41 points that all stay at code 0 (index 0 to 0.4) took 20 iterations a point, against 2.6 without the line. Scratch decks outside the project show the same on a small scale: a DC sweep of a resistor divider took 3 iterations a point under it and 2 without it. Raising reltol from 1e-5 to 1e-4 saved under 2% of the iterations. The plan's CI table gives `switch_ladder` 110 runs of 11 core-seconds, 20 core-minutes, and the third CI run spent about 41 core-minutes in them by their folders' file times, so the bench is over its share while CI as a whole is at 46 of its 120 core-minutes (60 minutes on 2 cores).
 
 The sweep did not help where every point falls back to gmin stepping. At sf, -40 C, 1.98 V one DC-sweep run took 90 s and 23,890 iterations in a copy of its folder with signoff's `.spiceinit`, and every one of its 133 solutions went through dynamic gmin stepping. The operating-point form did the same there in the first CI run (133 of 133). In the third CI run, 15 of the 110 runs had some gmin stepping. Four of them (ff, sf and tt at -40 C, 1.98 V, and ff at -40 C, 1.62 V) had it at every solution and took 406 s of the 2452 s that the 110 runs took by their folders' file times, and seven more had it in about half. The same copy was also run, with signoff's `.spiceinit` or with one that only sets one thread, with itl2 of 15, 200 and 500, itl1 of 500, vntol of 1e-5, abstol of 1e-11, rshunt of 1e11 to 1e13 and without KLU. None of these removed the gmin stepping, and rshunt moved dnl_lsb by up to 5e-3 LSB. This is where the next saving of the switch bench lies.
 
@@ -127,7 +127,7 @@ Each row is one `target_...` row of `signoff/vga6.toml`, as `signoff run` judged
 | target_a1_offset | within 0.3 mV | -0.053 mV | sf, 125 C, 1.62 V | -0.053 to -0.015 |
 | target_a2_offset | within 0.3 mV | -0.123 mV | ff, 125 C, 1.62 V | -0.123 to -0.048 |
 
-At tt, 27 C, 1.8 V the cells draw 13.4 uA in the bias, 61.1 uA in A0, 65.0 uA in A1 without its 30 uA into RF, and 33.9 uA in A2, against the plan's 20, 55, 70 and 35 uA. The supply current with PD high reaches 12.9 uA at fs, 125 C, 1.98 V, as the bench printed it at every point. That is the LVT output devices' leakage with their gates clamped to the rails. The run took 64 s and 449 core-seconds for its 70 runs (30 points and 40 samples) on 8 cores, 6.4 core-seconds a run. `signoff sim signoff/vga6.toml amplifiers --schematic --corner tt --at temp=27 --at vdd=1.8`, run alone, took 16 s and 117 core-seconds for its 41 runs, 2.9 core-seconds a run. The amplifiers' share of CI is therefore 3.4 to 7.5 core-minutes, under the 10 of the issue.
+At tt, 27 C, 1.8 V the cells draw 13.4 uA in the bias, 61.1 uA in A0, 65.0 uA in A1 without its 30 uA into RF, and 33.9 uA in A2, against the plan's 20, 55, 70 and 35 uA. The supply current with PD high reaches 12.9 uA at fs, 125 C, 1.98 V, as the bench printed it at every point. That is the LVT output devices' leakage with their gates clamped to the rails. The run took 64 s and 449 core-seconds for its 71 runs (the 30 points, tt, 27 C, 1.8 V, and its 40 samples) on 8 cores, 6.3 core-seconds a run. `signoff sim signoff/vga6.toml amplifiers --schematic --corner tt --at temp=27 --at vdd=1.8`, run alone, took 16 s and 117 core-seconds for its 41 runs, 2.9 core-seconds a run. The amplifiers' share of CI is therefore 3.4 to 7.5 core-minutes, under the 10 core-minutes that the plan's CI table gives the own rows of the amplifiers, the bias and the resistor arrays.
 
 ### Offset over mismatch
 
@@ -144,6 +144,14 @@ Each attempt is one design of `cells/opamp.py`, run at 40 mismatch samples (`tt_
 
 With attempt 5's sizes and 4/2 um NMOS units, the 40 samples gave 2.75, 2.39 and 3.51 mV written with m= alone and 1.09, 1.08 and 2.20 mV written one instance a finger. Written one instance a finger, the 8/8 um units gave 0.613, 0.665 and 1.351 mV, and written with mult= they gave 0.602, 0.641 and 1.351 mV, the same within the samples' spread. Those runs cost 7.0 and 5.8 core-seconds a sample, so the cells use mult=.
 
+The input pair alone takes 0.453 mV of A0's and A1's 0.5 mV, and 0.905 mV of A2's 1 mV, over many seeds ("Pair mismatch", below). The rest of A0 and A1 must then stay under 0.21 mV. A sensitivity run of attempt 5, written one instance a finger, shifted each device's gate by 1 mV, measured A1's offset, and scaled it by that device's threshold sigma (11.6 mV um for pfet_01v8_lvt from a 40-sample scratch run, 3.9 for nfet_01v8, 5.0 for pfet_01v8). It puts 0.52 mV on the input pair, 0.31 mV on the folding sinks and 0.25 mV on the top mirror, 0.66 mV in all, which the samples match. Its coefficients came from one scratch draw each, and `doc/amplifiers.md` (Offset) gives the same shares with the kit's own coefficients. A2's first stage has a third of A0's gm, so its sinks and top mirror weigh three times as much.
+
+Attempt 6 made the NMOS units 16/16 um and the top devices 16/4 um, four and two times the area. Its 40 samples gave 0.507, 0.538 and 1.102 mV, and 2.19 mV on VOUT. The larger sinks and top devices load the fold and mirror nodes, whose cascode carries one unit, and A0's and A1's least phase margin fell to 44.9 and 47.7 deg at ff, -40 C, 1.62 V. With three nulling units on A1 and A2 and two on A0 they came back to 55.8 and 55.3 deg, with 1.02 dB of peaking on the path there. Larger current sources therefore need more current in the fold's cascodes, which the supply row does not leave. The offset rows stay listed with signoff's figures.
+
+With attempt 5 the scratch samples (seeds 1 to 40) put 2.60 mV of sigma on VOUT - VCM at code 63, against the plan's output-offset budget of 2.2 mV. signoff's own 40 samples of the bench give less, as `doc/amplifiers.md` (Offset) records.
+
+### Pair mismatch
+
 `benches/studies/pair_mismatch.py` writes a deck that measures the kit's pair mismatch directly: 40 copies of each pair in one netlist, two diode-connected devices at their operating current, each copy drawing its own mismatch at one seed. `make studies` writes and runs it at seed 1. Each run took 142 to 155 s on one core. These are its figures at seeds 1 to 4, each run as `pair_mismatch.py --out pair_mismatch.sp --seed N` and `ngspice -b pair_mismatch.sp` in a folder whose `models.spice` loads tt_mm.
 
 | Pair | Written as | Sigma of the gate-voltage difference, seeds 1 / 2 / 3 / 4 | Over the four runs | Per device |
@@ -155,11 +163,17 @@ With attempt 5's sizes and 4/2 um NMOS units, the 40 samples gave 2.75, 2.39 and
 
 The figure over the four runs is the root mean square of the four. A run of 40 samples spreads by about 11% of its sigma, as the table shows, and so do signoff's 40 samples of each offset row.
 
-The input pair alone thus takes 0.45 of A0's and A1's 0.5 mV, and 0.81 of A2's 1 mV. The rest of A0 and A1 must then stay under 0.22 mV. A sensitivity run of attempt 5, written one instance a finger, shifted each device's gate by 1 mV, measured A1's offset, and scaled it by that device's threshold sigma (11.6 mV um for pfet_01v8_lvt from a 40-sample scratch run, 3.9 for nfet_01v8, 5.0 for pfet_01v8). It puts 0.52 mV on the input pair, 0.31 mV on the folding sinks and 0.25 mV on the top mirror, 0.66 mV in all, which the samples match. A2's first stage has a third of A0's gm, so its sinks and top mirror weigh three times as much.
+These figures fall below the kit's formula (10.89 mV um for pfet_01v8_lvt, so 0.497 mV for A0's pair and 0.994 mV for A2's) for two reasons. A diode-connected pfet_01v8_lvt moves its gate by only 0.911 V per volt of threshold at A2's operating point and 0.912 V at A0's, while the nfet_01v8 pair moves by 1.002 V. The kit's bins for these PMOS devices have a negative ua, so a higher threshold raises the mobility and gives back about 9% of the shift. In a scratch run that set ua to zero with `altermod`, the gain rose to 1.01. The rest of A2's shortfall at seeds 1 to 4 was chance: that pair's drawn threshold differences came to 0.886 of the kit's figure there, and to 1.057 of it (standard error 0.032) at seeds 1 to 12, in scratch decks that only drew and printed each instance's threshold. Those decks also found no correlation between the two sides of a pair or between neighbouring draws beyond their standard errors.
 
-Attempt 6 made the NMOS units 16/16 um and the top devices 16/4 um, four and two times the area. Its 40 samples gave 0.507, 0.538 and 1.102 mV, and 2.19 mV on VOUT. The larger sinks and top devices load the fold and mirror nodes, whose cascode carries one unit, and A0's and A1's least phase margin fell to 44.9 and 47.7 deg at ff, -40 C, 1.62 V. With three nulling units on A1 and A2 and two on A0 they came back to 55.8 and 55.3 deg, with 1.02 dB of peaking on the path there. Larger current sources therefore need more current in the fold's cascodes, which the supply row does not leave. The offset rows stay listed with signoff's figures.
+The study now steps a probe copy of each pair 1 mV apart and reads the threshold that every instance drew. Next to each measured sigma it prints the gain (`_gain`), the sigma of the drawn threshold differences (`_drawn_sigma_mv`), the kit's figure (`_kit_sigma_mv`) and the kit's figure times the gain (`_expected_sigma_mv`). `pair_mismatch.py --read OUTPUT` prints the comparison of a finished run and exits 1 when a sigma differs from the gain times the drawn sigma by more than 5%. The probe copies sit last in the netlist, so the other copies keep their draws, and seed 1 gives the figures of the table above.
 
-With attempt 5 the samples put 2.60 mV of sigma on VOUT - VCM at code 63, against the plan's output-offset budget of 2.2 mV.
+| Seed | Core-seconds | A2's pair | A0's and A1's pair | Largest difference from gain times drawn sigma |
+|---|---|---|---|---|
+| 1 | 150 | 0.637 mV | 0.402 mV | 0.4% |
+| 5 | 171 | 0.993 mV | 0.517 mV | 0.1% |
+| 6 | 181 | 1.064 mV | 0.457 mV | 0.4% |
+
+Each row is `pair_mismatch.py --out pair_mismatch.sp --seed N` and `ngspice -b pair_mismatch.sp` at 40 copies of each pair, seeds 5 and 6 two at a time. Over many seeds you should expect 0.905 mV for A2's input pair, 0.453 mV for A0's and A1's, and 0.216 mV for the nfet pair written as 16 instances, which are the kit's figures times the gains. `tests/test_pair_mismatch_study.py` runs the deck at 6 copies of each pair and checks the gains, the drawn sigma against each finger's draw, and the comparison.
 
 ### Cross-checks
 
@@ -175,7 +189,31 @@ With attempt 5 the samples put 2.60 mV of sigma on VOUT - VCM at code 63, agains
 
 Each gain-bandwidth falls short of gm/(2 pi Cc) mainly through the output stage's finite gain. In a scratch run of A0 at tt with the bench's voltage injection, at 1 MHz, the output moved 4.8 times the PMOS gate, so the gates' own swing takes about a sixth of the first stage's current through the Miller capacitors. The fold nodes delivered 0.95 of gm1 times the input to the gate nodes, the rest going into their own capacitance, because each cascode carries only one unit. In the design of 872843c, A0 had six output fingers of 4/1 um, and its ratio was 0.685.
 
-A2's input adds about 0.1 pF at S at the loop's crossover, not the 1 to 2.5 pF of the plan, and S carries about 5.7 pF in the bench. CF is sized for the plan's full 8.5 pF all the same. With 6.2 pF lumped on S in place of the bank's 3.4 pF, scratch runs of the design of 872843c at all 30 points gave A1 a phase margin of 50.0 to 54.7 deg and up to 1.19 dB of peaking with CF of 1.5 pF, 54.7 to 59.2 deg and 0.47 dB with 2.0 pF, and 58.6 to 63.1 deg and 0.08 dB with 2.5 pF, which the bench holds. Those runs were not repeated with attempt 5.
+A2's input adds about 0.1 pF at S at the loop's crossover, not the 1 to 2.5 pF of the plan. CF is sized for the plan's full 8.5 pF all the same. With 6.2 pF lumped on S in place of the bank's 3.4 pF, scratch runs of the design of 872843c at all 30 points gave A1 a phase margin of 50.0 to 54.7 deg and up to 1.19 dB of peaking with CF of 1.5 pF, 54.7 to 59.2 deg and 0.47 dB with 2.0 pF, and 58.6 to 63.1 deg and 0.08 dB with 2.5 pF, which the bench holds. Those runs were not repeated with attempt 5. The run of the committed design with S raised to 8.5 pF is below.
+
+### Capacitance at S, and A1's loop with 8.5 pF
+
+The bench holds the switch bank as 3.4 pF on S, and S also carries the inputs of A1 and A2. It prints what S holds as `s_capacitance_pf`: the current into the bank's capacitor, A1's input and A2's input over v(s), at 5 MHz near A1's crossover, from its own AC run from VIN. `target_a1_peaking` is therefore judged with about 5 pF on S, not with the plan's 8.5 pF, and its `about` says so. At tt, 27 C, 1.8 V the bench printed 5.05 pF (`signoff sim signoff/vga6.toml amplifiers --schematic --corner tt --at temp=27 --at vdd=1.8 --samples 0`). The same run, with a line for each part added in a copy of its folder, split it into 3.40 pF of the bank, 1.55 pF of A1's input and 0.10 pF of A2's input.
+
+`benches/studies/a1_heavy_s.sp` holds the bench's netlist, reads the capacitance at S in the same way, and adds a capacitor to S so that S holds 8.5 pF in all. It then reads A1's peaking and the path's as the bench does, and A1's phase margin from the injection at its inverting input. It ran once at all 30 points on the schematic, outside CI, as `taskset -c 6,7 signoff sim signoff/vga6.toml a1_heavy_s --schematic --at temp=-40,27,125 --at vdd=1.62,1.98`, in 28 s and 55 core-seconds for its 30 runs.
+
+| Figure | Least | At | Greatest | At |
+|---|---|---|---|---|
+| S without the added capacitor | 4.95 pF | fs, -40 C, 1.98 V | 5.19 pF | sf, 125 C, 1.62 V |
+| S with it | 8.500 pF | | 8.500 pF | |
+| A1's phase margin | 62.4 deg | ff, -40 C, 1.62 V | 71.4 deg | fs, 125 C, 1.98 V |
+| A1's crossover | 4.84 MHz | ff, -40 C, 1.62 V | 6.36 MHz | ss, 125 C, 1.98 V |
+| A1's peaking, VOUT/VT | 0 dB | several | 0.046 dB | fs, -40 C, 1.62 V |
+| The path's peaking, VOUT/VIN | 0 dB | several | 0.10 dB | fs, -40 C, 1.62 V |
+| The path's -3 dB bandwidth | 5.19 MHz | ff, 125 C, 1.98 V | 5.53 MHz | ss, 125 C, 1.62 V |
+
+With 8.5 pF on S, A1's least phase margin falls from the bench's 69.7 deg to 62.4 deg, at the same point, and keeps 7.4 deg above the 55 deg target for the wiring of the block. The peaking stays under 0.05 dB against the 1 dB target.
+
+### The path lines on a known loop
+
+`tests/test_amplifier_checks.py::test_path_lines_on_a_known_loop` runs the path lines of `benches/amplifiers.sp`, `benches/studies/a1_heavy_s.sp` and `benches/studies/signal_path.sp` under a known circuit: VT a first-order pole at 9 MHz from VIN, VOUT a second-order response of VT with a gain of 0.98, and S holding 3.0, 1.5 and 0.25 pF through the bench's three sense sources. It sets the second-order peaking to 0, 0.99, 1.01 and 3 dB and puts the peak midway between two points of the deck's sweep, where the sweep reads it least. The peaking, the -3 dB frequency and the capacitance at S are compared with their formulas, within 0.005 dB, 0.5% and 0.1%, and a true peaking just past the 1 dB target must read past it.
+
+With the bench's first sweep of 20 points a decade, the case of 1.01 dB read 0.9966 dB, inside the target, and the case of 0.99 dB read 0.9769 dB. The bench, the study and the path study now sweep the path at 100 points a decade, which reads a peak at most 0.0006 dB low. The test then passed in all 12 cases. The finer sweep moved the bench's path bandwidth at tt, 27 C, 1.8 V from 5.0882 to 5.0908 MHz and left its run time near 3.5 s.
 
 ### Crossings, headroom and quiescent current
 
@@ -224,18 +262,20 @@ The quiescent run read the output NMOS's current of each amplifier at the 30 poi
 | hh (resistor high), 1.8 V | 1.835 uA | 2.190 uA | 2.690 uA |
 | ll (resistor low), 1.8 V | 2.490 uA | 2.957 uA | 3.625 uA |
 
-Against 27 C the current is 0.84 at -40 C and 1.23 at 125 C at every corner, and 1.62 V to 1.98 V moves it by at most 1.15%. It moves less than a plain constant-gm core in strong inversion, whose 1/R^2 gives 1.35 at the low resistor corner against the 1.18 here, but it is not flatter in temperature. The amplifiers' input pairs sit in moderate inversion, and with a current that follows temperature this far A0's and A1's gain-bandwidth stays within 15.6 to 21.6 MHz at the 30 points. The cell itself draws 5.85 uA at tt, 27 C, 1.8 V, and its start-up brought the core up at all 30 points from a 10 us supply ramp and after PD fell. The amplifier bench's runs at the crossings, with the resistors and capacitors at their corners, are above.
+Against 27 C the current is 0.84 at -40 C and 1.23 at 125 C at every corner, and 1.62 V to 1.98 V moves it by at most 1.15%. It moves less than a plain constant-gm core in strong inversion, whose 1/R^2 gives 1.35 at the low resistor corner against the 1.18 here, but it is not flatter in temperature. The amplifiers' input pairs sit in moderate inversion, and with a current that follows temperature this far A0's and A1's gain-bandwidth stays within 15.64 to 21.53 MHz at the 30 points. The cell itself draws 5.85 uA at tt, 27 C, 1.8 V, and its start-up brought the core up at all 30 points from a 10 us supply ramp and after PD fell. The amplifier bench's runs at the crossings, with the resistors and capacitors at their corners, are above.
 
 ### The signal path at two points
 
-`benches/studies/signal_path.sp` holds the whole schematic path at code 63 with the drawn switch bank, run as `signoff sim signoff/vga6.toml signal_path --schematic --corner CORNER --at temp=T --at vdd=V --samples 0`. Its supply current counts A1's 30 uA into RF and RC and the switch bank.
+`benches/studies/signal_path.sp` holds the whole path at code 63 with the switch bank in place of its capacitance. Its supply current counts A1's 30 uA into RF and RC and the switch bank. It was run at two points in two ways: with the drawn ladder and switch bank as signoff extracts them, wire resistance included, and the amplifiers and the bias as schematics, as `signoff sim signoff/vga6.toml signal_path --corner CORNER --at temp=T --at vdd=V --samples 0`, and with every cell's schematic, the same command with `--schematic`. Both were run on 2026-12-25 with the committed design and the sweep of 100 points a decade.
 
-| Point | -3 dB bandwidth | Peaking | Supply current | VOUT - VCM at VIN = VCM | Plan's macromodel |
-|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 4.96 MHz | 0 dB | 203.4 uA | -0.033 mV | 5.7 MHz, at most 0.8 dB |
-| ss, 125 C, 1.62 V | 5.17 MHz | 0 dB | 249.0 uA | +0.051 mV | 4.5 MHz at the slow crossing |
+| Point | Cells | -3 dB bandwidth | Peaking | Gain at 1 Hz | Supply current | VOUT - VCM at VIN = VCM | Plan's macromodel |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | drawn ladder and bank, extracted | 5.04 MHz | 0 dB | 0.98094 | 203.4 uA | -0.033 mV | 5.7 MHz, at most 0.8 dB |
+| tt, 27 C, 1.8 V | all schematics | 4.96 MHz | 0 dB | 0.98382 | 203.4 uA | -0.033 mV | |
+| ss, 125 C, 1.62 V | drawn ladder and bank, extracted | 5.26 MHz | 0 dB | 0.98056 | 249.0 uA | +0.051 mV | 4.5 MHz at the slow crossing |
+| ss, 125 C, 1.62 V | all schematics | 5.17 MHz | 0 dB | 0.98332 | 249.0 uA | +0.051 mV | |
 
-Each run took about 2 s and 2.6 to 2.9 core-seconds. The kit's ss corner keeps the resistors and capacitors nominal, so the second row is not the plan's slow crossing, which was not run. Neither point is under 2.4 MHz or over 1 dB. With the design of 872843c the same two runs gave 4.73 and 5.28 MHz. Before A1 and A2 took a second nulling unit, the committed sizes gave 5.80 and 6.13 MHz: the extra phase margin of A1's loop costs about 0.9 MHz.
+A run with the extracted cells took 76 to 84 s and 75 to 84 core-seconds, nearly all of it the RC-extracted switch bank, and a run of the schematics about 2 s. The extracted cells give 1.7% more bandwidth and 0.3% less gain than the schematics. The gain is about what the ladder's extracted contact heads and wiring take from each leg (the listed miss of `tests/test_r2r_ladder_extracted.py` below). The kit's ss corner keeps the resistors and capacitors nominal, so the ss rows are not the plan's slow crossing, which was run only on the amplifier bench (above). Neither point is under 2.4 MHz or over 1 dB. An earlier record of this table, made with `--schematic` alone and a sweep of 20 points a decade, named the schematic figures as those of the drawn bank. With the design of 872843c the schematic runs gave 4.73 and 5.28 MHz. Before A1 and A2 took a second nulling unit, the committed sizes gave 5.80 and 6.13 MHz, so the extra phase margin of A1's loop costs about 0.9 MHz.
 
 ## Listed misses
 
