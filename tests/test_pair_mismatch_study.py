@@ -83,7 +83,7 @@ def test_printed_sigma_against_the_copies(tmp_path, ngspice):
 
 def test_kit_figure_of_each_pair():
     study = load_study()
-    # Work each out by hand, with the kit's nfet geometry factor at 4/8 um
+    # Take the kit's formula, with its nfet geometry factor at 4/8 um
     hand = {"fold": 3.356 / math.sqrt(32) * 1.02625 * 1.00075 * math.sqrt(2),
             "split": 3.356 / math.sqrt(32) * 1.02625 * 1.00075 * math.sqrt(2 / 16),
             "input": 10.89 / math.sqrt(120) * math.sqrt(2 / 8),

@@ -47,7 +47,7 @@ The state below is that of the sign-off run of the last CI run recorded in `doc/
 | `r2r_ladder` | pass | pass | wire resistance | `switch_ladder`, with the switch bank |
 | `switch_bank` | pass | pass | wire resistance | `switch_ron`, `switch_ladder` |
 | `mosfet_examples` | pass | pass | without wire resistance | none; `tests/test_mosfet.py` compares its extraction with the drawing |
-| `opamp_a0`, `opamp_a1`, `opamp_a2`, `bias` | no layout yet | | schematic only | `amplifiers`, and `signal_path` for the path study |
+| `opamp_a0`, `opamp_a1`, `opamp_a2`, `bias` | no layout yet | | schematic only | `amplifiers`, and the studies `signal_path` and `a1_heavy_s` |
 | Control, `vga6` | not built | | | |
 
 | Rows | Met | Open in `signoff/pending` |
@@ -74,7 +74,7 @@ Other targets: `make venv` makes `.venv` alone, `make layout` writes every GDS i
 
 ## Working with the sign-off
 
-CI must end within 60 minutes on a machine of 2 cores, the specification's limit. The times of each recorded CI run, with its sign-off stage and the benches' shares, are in `doc/runs.md` ("CI on 2 cores"). A sign-off run empties and then fills `build/signoff/vga6/`.
+CI must end within 60 minutes on a machine of 2 cores, the specification's limit. In the CI run of 562782e on 2 cores, CI took 28 minutes and sign-off's spec stage 24 minutes, most of it in the switch benches. That run's figures, the benches' shares and the earlier runs are in `doc/runs.md` ("CI on 2 cores"). A sign-off run empties and then fills `build/signoff/vga6/`.
 
 | Path under `build/signoff/vga6/` | Contents |
 |---|---|
@@ -230,7 +230,7 @@ FILE holds the evenly spaced (time, value) rows that ngspice's `wrdata` writes. 
 | `luflad/linearity.py`, `luflad/spectrum.py` | Linearity and THD reduction |
 | `luflad/ladder.py` | Reduction of the ladder's leg currents, and each leg's extracted wiring |
 | `luflad/extraction.py` | Reading of extracted netlists, and nodal analysis of their wire resistors |
-| `cells/` | SPICE schematics and the scripts that type them out, with their shared command line in `luflad/schematic.py` |
+| `cells/` | SPICE schematics, the benches' feedback resistor groups (`resistor_groups.spice`), and the scripts that type them out, with their shared command line in `luflad/schematic.py` |
 | `benches/` | ngspice decks |
 | `signoff/` | Sign-off configuration, locked limits, pending list |
 | `tests/` | pytest, with the project's own inputs in `tests/cases` and fault patches in `tests/faults` |

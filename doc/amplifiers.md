@@ -47,7 +47,7 @@ The gate gain is the gate shift of a diode-connected device per volt of its thre
 
 A2's input pair has a quarter of the area, and its gate gain of 0.911 gives it 0.905 mV. Its first stage has a third of A0's gm, so its sinks and top mirror weigh three times as much, 1.2 mV against A0's 0.40 mV. With the pair that makes 1.50 mV, against the samples' 1.435 mV.
 
-At code 63 the bench's 40 samples put VOUT - VCM at a mean of +0.30 mV and a sigma of 1.94 mV, so the mean plus three sigma is 6.1 mV against the specification's 10 mV row (`vga6:spec:output_offset`). The bench's VX is an ideal source, so the divider's 0.60 mV of the plan's budget is not in it. With it in quadrature the sigma is 2.03 mV and the mean plus three sigma 6.4 mV. The block's own 80 samples and `make mc` decide the row.
+At code 63 the bench's 40 samples put VOUT - VCM at a mean of +0.30 mV and a sigma of 1.94 mV (`signoff sim signoff/vga6.toml amplifiers --schematic --corner tt --at temp=27 --at vdd=1.8`, run on 2026-12-25, the figure read from each sample's `run.log`), so the mean plus three sigma is 6.1 mV against the specification's 10 mV row (`vga6:spec:output_offset`). The bench's VX is an ideal source, so the divider's 0.60 mV of the plan's budget is not in it. With it in quadrature the sigma is 2.03 mV and the mean plus three sigma 6.4 mV. The block's own 80 samples and `make mc` decide the row.
 
 ## Headroom
 
@@ -61,10 +61,10 @@ The headroom run of `doc/runs.md` read |VDS| - |VDSAT| of every amplifier device
 | `benches/studies/a1_heavy_s.sp` | The same netlist with a capacitor added to S so that S holds 8.5 pF, the plan's full load, run only by `signoff sim` | A1's peaking, phase margin and crossover, the path's bandwidth and peaking |
 | `benches/studies/signal_path.sp` | The same path with the switch bank in place of its capacitance, run only by `signoff sim`, with the drawn ladder and bank extracted unless you give `--schematic` | bandwidth, peaking, supply current, VOUT - VCM |
 | `benches/studies/bias_reference.sp` | The bias alone, run outside signoff at each corner | IB0 over temperature and supply, the cell's current, start-up, PD |
-| `benches/studies/pair_mismatch.py` | Writes a deck of 40 copies of each device pair at tt_mm, run by `make studies` | the pair sigma of an nfet written with m= and one instance a finger, and of the input pairs of A0, A1 and A2 |
+| `benches/studies/pair_mismatch.py` | Writes a deck of 40 copies of each device pair at tt_mm, run by `make studies` | the pair sigma of an nfet written with m= and one instance a finger, and of the input pairs of A0, A1 and A2, each with its gate gain, its drawn threshold sigma and the kit's figure |
 
 RIN, RF0 and RF are eight 20 kOhm units each, two groups of four in parallel in series, and RS and RC sixteen. The groups are written by `cells/resistor_groups.py` into `cells/resistor_groups.spice`, which the benches include, so the unit's length comes from the resistor generator. The loop gain of each amplifier is measured by a voltage and then a current injection at its inverting input, T = (Tv Ti - 1)/(Tv + Ti + 2), and the phase margin is 180 degrees plus the phase of T where |T| = 1. The open-loop gain is read during the same voltage injection, where nothing else drives the amplifier's output, and the gain-bandwidth is |A| at 1 MHz times 1 MHz.
 
-S holds the bank's 3.4 pF and the inputs of A1 and A2, about 5 pF in all, so `target_a1_peaking` is judged at that load and not at the plan's 8.5 pF. The bench sweeps the path at 100 points a decade, because 20 points a decade read a peaking of 1.01 dB as 0.9966 dB (`doc/runs.md`, "The path lines on a known loop").
+S holds the bank's 3.4 pF and the inputs of A1 and A2, about 5 pF in all, so `target_a1_peaking` is judged at that load and not at the plan's 8.5 pF. The study `a1_heavy_s` shows the margin left at 8.5 pF (`doc/runs.md`, "Capacitance at S, and A1's loop with 8.5 pF"). The bench sweeps the path at 100 points a decade, because 20 points a decade read a peaking of 1.01 dB as 0.9966 dB (`doc/runs.md`, "The path lines on a known loop").
 
 To run the bench while designing, build the netlists with `make layout netlists` and use `signoff sim signoff/vga6.toml amplifiers --schematic`, with `--corner` and `--at` as for the other benches. The studies run the same way at the points you name, for example `signoff sim signoff/vga6.toml a1_heavy_s --schematic --at temp=-40,27,125 --at vdd=1.62,1.98` for all 30 points.

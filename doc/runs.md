@@ -11,6 +11,17 @@ Each row is one run of `.ci/run` in a fresh clone of the named commit, with a co
 | 325358e | As landed | 1848 s | 3625 | 23.7 s | 1797 s |
 | d88785b | `[spice] init = ["set num_threads=1"]` in `signoff/vga6.toml` | 1837 s | 3610 | 23.9 s | 1783 s |
 | 692a19e | The DC sweep in `benches/switch_ladder.sp`, the test of its two forms, and the repairs of the post scripts and generators | 1442 s | 2743 | 103.2 s | 1308 s |
+| 562782e | The amplifiers and the bias with their 21 target rows, the path swept at 100 points a decade, and the repairs of the amplifier review | 1659 s | 3109 | 163.9 s | 1465 s |
+
+The run of 562782e was made alone on cores 0 and 1, on 2026-12-25. A test run of 45 s and four ngspice runs of about 6 s each shared the machine on other cores while it ran. It ended `SIGNOFF OPEN`, with 652 tests passed and 2 listed misses. It took 52 core-minutes, 28 minutes on 2 cores, against the specification's 60 minutes. By their folders' file times the spec stage's runs took these shares.
+
+| Bench | Runs | Seconds by file times | A run | Runs with gmin stepping | The plan's CI table |
+|---|---|---|---|---|---|
+| `switch_ladder` | 110 | 2293 | 20.8 s | 15 | 25 core-minutes |
+| `amplifiers` | 71 | 446 | 6.3 s | 71, in the operating point with PD high | 10 core-minutes, with the bias's and the resistor arrays' rows |
+| `switch_ron` | 30 | 151 | 5.0 s | 19 | 3 core-minutes |
+
+The amplifier bench's sweep of the path at 100 points a decade, in place of 20, costs about 0.3 s a run. In a copy of its folder at ss, 125 C, 1.62 V, with signoff's `.spiceinit`, two runs each took 6.6 and 6.2 s with 100 points and 6.3 and 5.9 s with 20.
 
 The thread setting changed nothing that these runs can show, because the ngspice processes that signoff starts already ran one thread each. signoff gives ngspice its own `.spiceinit` through SPICE_USERINIT_DIR (`build/signoff/vga6/spice/.spiceinit`), whose first line is `set num_threads=1`, and `.ci/run` exports OMP_NUM_THREADS=1. Three ngspice processes, one of each CI run, were looked at in `/proc` while they ran, and each had one thread. The setting stays, so that the configuration does not rest on signoff's own default. The cost of idle threads shows only when ngspice is started directly in a copy of a run folder, without that environment, as in the next table.
 
@@ -43,12 +54,12 @@ The sweep did not help where every point falls back to gmin stepping. At sf, -40
 | Run | Command | Wall | Core-seconds |
 |---|---|---|---|
 | The extracted-ladder test: `signoff extract` of the ladder with "rc", one ngspice run at tt, 27 C, and the nodal solves | `/usr/bin/time .venv/bin/python -m pytest -q tests/test_r2r_ladder_extracted.py` | 7.7 s | 9.9 |
-| The linearity and THD tests, with one ngspice run of a tone with known harmonics (no kit models) | `OPENBLAS_NUM_THREADS=1 /usr/bin/time .venv/bin/python -m pytest -q tests/test_linearity.py tests/test_spectrum.py` | 1.2 s | 1.2 |
+| The linearity and THD tests, with one ngspice run of a tone with known harmonics (no kit models). One run of 562782e, made on 2026-12-25 | `OPENBLAS_NUM_THREADS=1 taskset -c 4 /usr/bin/time .venv/bin/python -m pytest -q tests/test_linearity.py tests/test_spectrum.py` | 1.6 s | 1.5 |
 | Every test, with numpy's BLAS on one thread as `make test` runs it. One run, made on 2026-12-25 | `OPENBLAS_NUM_THREADS=1 taskset -c 4-7 /usr/bin/time .venv/bin/python -m pytest -q` | 109.7 s | 109.3 |
 | The switch bank's bench tests: the post script's cases, and one ngspice run of each bench on the schematics at tt, 27 C, 1.8 V. One run, made on 2026-12-25 | `OPENBLAS_NUM_THREADS=1 taskset -c 5 /usr/bin/time .venv/bin/python -m pytest -q tests/test_switch_bench.py` | 9.5 s | 9.4 |
 | The test of the switch ladder bench's two forms: `signoff extract` of the ladder and the bank, and both forms at tt, 27 C, 1.62 V and at one mismatch sample. One run, made on 2026-12-25 | `OPENBLAS_NUM_THREADS=1 taskset -c 5 /usr/bin/time .venv/bin/python -m pytest -q tests/test_switch_ladder_forms.py` | 80.9 s | 80.5 |
 | One `switch_ron` run: a bank alone, 13 operating points | `/usr/bin/time ngspice -b run.sp` in a copy of the sign-off run folder of tt, 27 C, 1.62 V, three runs sharing one core | | 4.3 |
-| The bias and amplifier tests: four bias runs, the bench at tt, 27 C, 1.8 V with its cross-checks, the known loops, the finger and generator cases, and the pair study's writer with one quick run. One run, made on 2026-12-25 | `OPENBLAS_NUM_THREADS=1 /usr/bin/time .venv/bin/python -m pytest -q tests/test_bias.py tests/test_amplifier_checks.py tests/test_pair_mismatch_study.py` | 37.4 s | 37.4 |
+| The bias and amplifier tests: four bias runs, the bench at tt, 27 C, 1.8 V with its cross-checks, the known loops and the 12 known responses of the path lines, the finger and writer cases, and the pair study with one quick run of 6 copies. One run of 562782e, made on 2026-12-25 | `OPENBLAS_NUM_THREADS=1 taskset -c 4 /usr/bin/time .venv/bin/python -m pytest -q tests/test_bias.py tests/test_amplifier_checks.py tests/test_pair_mismatch_study.py tests/test_schematic_writers.py` | 45.2 s | 45.1 |
 | Making `.venv` from the pins, with pip's cache off | `/usr/bin/time make venv`, with `.venv` renamed so that it is made anew | 14.8 s | 14.3 |
 | One ngspice process that only loads the kit's models (`.lib` of `libs.tech/combined/sky130.lib.spice`, section tt, one resistor, no analysis) | `/usr/bin/time ngspice -b benches/model_load.sp`, run in a folder that holds its `models.spice` and a `.spiceinit` with `set num_threads=1` | 3.5 s | 3.5 |
 
@@ -101,7 +112,7 @@ The same ngspice record, reduced with the harmonics doubled or halved, with a po
 
 ### Figures at the 30 points
 
-Each row is one `target_...` row of `signoff/vga6.toml`, as `signoff run` judged it on the schematic (its `ROW/schematic` item) on 2026-12-25, in a copy of the configuration that held only the amplifier bench and its rows. The bench is `benches/amplifiers.sp`, the three amplifiers, the bias and the ladder in the path at code 63, with 3.4 pF for the switch bank on S and on G.
+Each row is one `target_...` row of `signoff/vga6.toml`, as `signoff run` judged it on the schematic (its `ROW/schematic` item) on 2026-12-25, in a copy of the configuration that held only the amplifier bench and its rows. The CI run of 562782e on 2 cores printed the same figures. The bench is `benches/amplifiers.sp`, the three amplifiers, the bias and the ladder in the path at code 63, with 3.4 pF for the switch bank on S and on G.
 
 | Row | Bound | Worst | At | Range over its points |
 |---|---|---|---|---|
