@@ -138,11 +138,11 @@ def bench_netlist(replacements):
     return lines
 
 
-def loop_gain_lines():
-    """The bench's loop-gain lines, from their title comment to the end of the control block."""
-    body = bench_body()
-    first = [index for index, line in enumerate(body) if line.startswith("* Each amplifier by voltage")]
-    assert len(first) == 1, "the bench holds no single loop-gain block"
+def loop_gain_lines(deck=BENCH, title="* Each amplifier by voltage"):
+    """A deck's loop-gain lines, from their title comment to the end of the control block."""
+    body = deck_lines(deck)
+    first = [index for index, line in enumerate(body) if line.startswith(title)]
+    assert len(first) == 1, f"{deck.name} holds no single loop-gain block"
     last = body.index(".endc", first[0])
     return body[first[0]:last]
 
@@ -200,7 +200,7 @@ def crossing(loop):
     return frequency, 180 + math.degrees(np.angle(return_ratio(loop, frequency)))
 
 
-def known_deck(loops):
+def known_deck(loops, control=None):
     lines = ["* Known loops under the bench's loop-gain lines", "vvx vx 0 0.6"]
     for name, loop in loops.items():
         first = f"{name}_first"
@@ -218,7 +218,7 @@ def known_deck(loops):
                   f"iprobe_{name} 0 {name}_inn dc 0 ac 0"]
         if loop.feedback_resistance:
             lines.append(f"r{name}_feedback {loop.output} {loop.node} {loop.feedback_resistance:g}")
-    return lines + [".control", "set numdgt=6", *loop_gain_lines(), ".endc", ".end"]
+    return lines + [".control", "set numdgt=6", *(control or loop_gain_lines()), ".endc", ".end"]
 
 
 def test_loop_gain_method_on_known_loops(tmp_path, ngspice):
@@ -237,6 +237,19 @@ def test_loop_gain_method_on_known_loops(tmp_path, ngspice):
         assert printed[f"{name}_pm_deg"] == pytest.approx(margin, abs=KNOWN_MARGIN)
         assert printed[f"{name}_fc_mhz"] == pytest.approx(frequency / 1e6, rel=KNOWN_CROSSING)
         assert printed[f"{name}_gbw_mhz"] == pytest.approx(gain, rel=KNOWN_GAIN)
+
+
+def test_heavy_s_loop_lines_on_the_known_loop(tmp_path, ngspice):
+    # Run the study's own copy of A1's loop-gain lines on A1's known loop
+    lines = loop_gain_lines(ROOT / "benches" / "studies" / "a1_heavy_s.sp", "* A1's loop gain by voltage")
+    loop = KNOWN_LOOPS["a1"]
+    output = run_deck(tmp_path / "known", known_deck({"a1": loop}, lines), ngspice)
+    printed = read_figures(output, ["a1_pm_deg", "a1_fc_mhz"])
+    frequency, margin = crossing(loop)
+    print(f"a1_heavy_s: PM {printed['a1_pm_deg']:.3f} deg printed, {margin:.3f} deg analytic; "
+          f"fc {printed['a1_fc_mhz']:.4f} MHz printed, {frequency / 1e6:.4f} MHz analytic")
+    assert printed["a1_pm_deg"] == pytest.approx(margin, abs=KNOWN_MARGIN)
+    assert printed["a1_fc_mhz"] == pytest.approx(frequency / 1e6, rel=KNOWN_CROSSING)
 
 
 # Known responses
@@ -378,6 +391,24 @@ def test_path_lines_on_a_known_loop(tmp_path, ngspice, deck, case):
     assert printed[names["bandwidth"]] == pytest.approx(bandwidth / 1e6, rel=BANDWIDTH_TOLERANCE)
     if "capacitance" in names:
         assert printed[names["capacitance"]] == pytest.approx(1e12 * sum(S_BRANCHES.values()), rel=1e-3)
+
+
+@pytest.mark.parametrize("total", [8.5e-12, 6.0e-12])
+def test_heavy_s_capacitance_lines_on_known_branches(tmp_path, ngspice, total):
+    # Run the study's lines that read S and add the lumped part, on S's three known branches
+    lines = response_lines(HEAVY_S, "* Capacitance at S near A1's crossover, without the lumped part",
+                           "print s_total_pf")
+    netlist = response_deck([], 5e6, 0.5)
+    netlist = netlist[:netlist.index(".control")]
+    netlist += [f".param s_total={total:g}", ".csparam s_total={s_total}",
+                "vsense_heavy_s s heavy_s 0", "cheavy_s heavy_s 0 1p"]
+    output = run_deck(tmp_path / "known", netlist + [".control", "set numdgt=8", *lines, ".endc", ".end"], ngspice)
+    printed = read_figures(output, ["s_devices_pf", "s_total_pf"])
+    devices = 1e12 * sum(S_BRANCHES.values())
+    print(f"a1_heavy_s at {total * 1e12:g} pF: S without the lumped part {printed['s_devices_pf']:.6g} pF printed, "
+          f"{devices:.6g} pF known; S in all {printed['s_total_pf']:.6g} pF")
+    assert printed["s_devices_pf"] == pytest.approx(devices, rel=1e-3)
+    assert printed["s_total_pf"] == pytest.approx(total * 1e12, rel=1e-3)
 
 
 # Bench on the cells

@@ -224,7 +224,7 @@ With 8.5 pF on S, A1's least phase margin falls from the bench's 69.7 deg to 62.
 
 `tests/test_amplifier_checks.py::test_path_lines_on_a_known_loop` runs the path lines of `benches/amplifiers.sp`, `benches/studies/a1_heavy_s.sp` and `benches/studies/signal_path.sp` under a known circuit: VT a first-order pole at 9 MHz from VIN, VOUT a second-order response of VT with a gain of 0.98, and S holding 3.0, 1.5 and 0.25 pF through the bench's three sense sources. It sets the second-order peaking to 0, 0.99, 1.01 and 3 dB and puts the peak midway between two points of the deck's sweep, where the sweep reads it least. The peaking, the -3 dB frequency and the capacitance at S are compared with their formulas, within 0.005 dB, 0.5% and 0.1%, and a true peaking just past the 1 dB target must read past it.
 
-With the bench's first sweep of 20 points a decade, the case of 1.01 dB read 0.9966 dB, inside the target, and the case of 0.99 dB read 0.9769 dB. The bench, the study and the path study now sweep the path at 100 points a decade, which reads a peak at most 0.0006 dB low. The test then passed in all 12 cases. The finer sweep moved the bench's path bandwidth at tt, 27 C, 1.8 V from 5.0882 to 5.0908 MHz and left its run time near 3.5 s.
+With the bench's first sweep of 20 points a decade, the case of 1.01 dB read 0.9966 dB, inside the target, and the case of 0.99 dB read 0.9769 dB. The bench, the study and the path study now sweep the path at 100 points a decade, which reads a peak at most 0.0006 dB low. The test then passed in all 12 cases. `benches/studies/a1_heavy_s.sp` carries its own copies of A1's loop-gain lines and of the lines that read S and add the lumped part, so `test_heavy_s_loop_lines_on_the_known_loop` runs the first on the known loop of A1 (within 0.5 deg and 1% of the analytic margin and crossover), and `test_heavy_s_capacitance_lines_on_known_branches` runs the second on the three known branches at totals of 8.5 and 6 pF (within 0.1%). The finer sweep moved the bench's path bandwidth at tt, 27 C, 1.8 V from 5.0882 to 5.0908 MHz and left its run time near 3.5 s.
 
 ### Crossings, headroom and quiescent current
 
