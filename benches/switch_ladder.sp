@@ -14,9 +14,10 @@
 .options klu reltol=1e-5
 .save i(vs) i(vg)
 
-* Start the first point with the legs at VX, where they stay at every code.
-* From all nodes at zero, up to three in four points fell back to gmin
-* stepping.
+* Start every point with the legs at VX, where they stay at every code.
+* Under signoff's HSPICE mode each point of the sweep is solved afresh from
+* the models' cold start, with these nodesets. From all nodes at zero, up to
+* three in four points fell back to gmin stepping.
 .nodeset v(leg0)={vx} v(leg1)={vx} v(leg2)={vx} v(leg3)={vx} v(leg4)={vx} v(leg5)={vx} v(term)={vx}
 
 * Ladder into the bank, S and G held at VX

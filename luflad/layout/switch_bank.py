@@ -32,17 +32,24 @@ LINK_VIAS_Y = (6.3, 7.75)
 CODE_X = (4.575, 4.975)
 BUS_EDGE = 1.5
 
+# Driver finger widths, and how far a driver's gate bar reaches past its diffusion
+DRIVER_N_WIDTH = 1.0
+DRIVER_P_WIDTH = 2.0
+GATE_BAR = 0.435
+
 # Slice rows, from the bottom
 G_GATE_Y = BUS_EDGE
 VSS_Y = G_GATE_Y + 8.86
 N_ROW_Y = VSS_Y + 0.78
 GATE_ZONE = 1.4
-P_ROW_Y = N_ROW_Y + 1.435 + GATE_ZONE + 2.435
+N_TOP_Y = N_ROW_Y + DRIVER_N_WIDTH + GATE_BAR
+P_ROW_Y = N_TOP_Y + GATE_ZONE + DRIVER_P_WIDTH + GATE_BAR
 VDD_Y = P_ROW_Y + 0.5
 S_GATE_Y = P_ROW_Y + 9.35
 TOP_TAP_Y = S_GATE_Y + 0.85
-MIDDLE_Y = N_ROW_Y + 1.435 + GATE_ZONE / 2
-CODE_Y = N_ROW_Y + 2.6
+MIDDLE_Y = N_TOP_Y + GATE_ZONE / 2
+CODE_Y = MIDDLE_Y + 0.465
+NWELL_Y = N_ROW_Y + DRIVER_N_WIDTH + 0.4
 LINK_MIDDLE_Y = (G_GATE_Y + S_GATE_Y) / 2
 TOP = S_GATE_Y + BUS_EDGE
 
@@ -59,12 +66,12 @@ TIE_X = 8.0
 FLOORPLAN_SIZES = {
     "switch_n": (8.0, 0.15, 20),
     "switch_p": (4.0, 0.15, 1),
-    "nand_n": (1.0, 0.15, 2),
-    "nand_p": (2.0, 0.15, 2),
-    "inverter_n": (1.0, 0.15, 2),
-    "inverter_p": (2.0, 0.15, 2),
-    "power_down_n": (1.0, 0.15, 2),
-    "power_down_p": (2.0, 0.15, 2),
+    "nand_n": (DRIVER_N_WIDTH, 0.25, 1),
+    "nand_p": (DRIVER_P_WIDTH, 0.15, 1),
+    "inverter_n": (DRIVER_N_WIDTH, 0.25, 1),
+    "inverter_p": (DRIVER_P_WIDTH, 0.15, 1),
+    "power_down_n": (DRIVER_N_WIDTH, 0.25, 1),
+    "power_down_p": (DRIVER_P_WIDTH, 0.15, 1),
 }
 
 
@@ -183,8 +190,8 @@ def draw_slice(canvas, layout, gate, x0, bit):
     tap.draw_horizontal(canvas, "p", TOP_TAP_Y, x0 + 3.0, x0 + 6.0)
     nwell_x = (x0 + PMOS_X - rules.NWELL_PDIFF_ENCLOSURE, x0 + PMOS_X + gate.pmos.diffusion[2] - PMOS_X
                + rules.NWELL_PDIFF_ENCLOSURE)
-    canvas.box("nwell", x0, N_ROW_Y + 1.4, x0 + SLICE_PITCH, VDD_Y + 0.385)
-    canvas.box("nwell", nwell_x[0], G_GATE_Y + gate.pmos.diffusion[1], nwell_x[1], N_ROW_Y + 1.4)
+    canvas.box("nwell", x0, NWELL_Y, x0 + SLICE_PITCH, VDD_Y + 0.385)
+    canvas.box("nwell", nwell_x[0], G_GATE_Y + gate.pmos.diffusion[1], nwell_x[1], NWELL_Y)
     if bit != "term":
         canvas.box("nwell", nwell_x[0], VDD_Y, nwell_x[1], S_GATE_Y - gate.pmos.diffusion[1])
 
@@ -231,8 +238,8 @@ def draw_slice(canvas, layout, gate, x0, bit):
     canvas.box("met2", b_plate[0], down, b_plate[2], b_plate[1])
     via1(canvas, ensb_x, down)
 
-    # Feed ensb to the inverter's gates
-    landing = inverter_n.gate[2] + 0.465
+    # Feed ensb to the inverter's gates, landing clear of the ens plate
+    landing = max(inverter_n.gate[2], plate[2]) + 0.465
     canvas.box("met1", inverter_n.gate[2] - 0.1, middle - 0.13, landing + 0.16, middle + 0.13)
     via1(canvas, landing, middle)
     canvas.box("met2", landing - 0.16, middle - 0.13, b_plate[2], middle + 0.13)
@@ -264,6 +271,7 @@ def draw_power_down_drop(canvas, x, y):
 def draw_input(canvas, x0, gate_x):
     """Run a gate's input on met3 from the band up to the top edge; return the pin box."""
     x = x0 + (CODE_X[0] + CODE_X[1]) / 2
+    gate_x = snap(gate_x)
     canvas.box("met1", min(gate_x, x) - 0.16, CODE_Y - 0.13, max(gate_x, x) + 0.16, CODE_Y + 0.13)
     vias.stack(canvas, x, CODE_Y, "met1", "met3")
     canvas.box("met3", x0 + CODE_X[0], CODE_Y, x0 + CODE_X[1], TOP)

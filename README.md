@@ -153,11 +153,13 @@ A size that the rules or the kit's models do not allow is refused with a ValueEr
 |---|---|---|
 | Gate NMOS | 8 x 20 / 0.15 | Conducts at VX |
 | Gate PMOS | 4 / 0.15 | Kept small for the capacitance at S |
-| NAND of CODEk and PDB | n 1 x 2 / 0.15 in series, p 2 x 2 / 0.15 | Gives the G enable |
-| Inverter | n 1 x 2 / 0.15, p 2 x 2 / 0.15 | Gives the S enable |
+| NAND of CODEk and PDB | n 1 / 0.25 in series, p 2 / 0.15 | Gives the G enable |
+| Inverter | n 1 / 0.25, p 2 / 0.15 | Gives the S enable |
 | PD inverter | the same as the inverter, once | Gives PDB |
 
 A leg goes to S while its CODE bit is high and PD is low, and to G otherwise, so power-down steers every leg to G whatever the code. TERM goes to G through an always-on gate of the same size.
+
+Keep each driver at one finger, with its drain column on the output, and its NMOS longer than 0.15 um. Sign-off solves every point of a sweep from the kit's cold start, and at -40 C two-finger drivers with an NMOS of 0.15 um made the switch benches fall into gmin stepping (`doc/runs.md`, "Newton on the switch bank").
 
 The cell is seven slices side by side, one for each bit and the termination slice in the middle. A bit's G gate sits at the bottom of its slice and its S gate at the top, drawn as the same cell mirrored, with the drivers in a band between them. Every gate joins its bus through via stacks along its source bar and a met4 strip beside the gate. The S and G buses run on met5, as wide as the cell allows, with their pins over the middle slice. A leg's drains are joined by a met3 link from the G gate to the S gate, fed at its midpoint on met4 from the bottom edge, so the S and G gates of a leg see the same wiring. A substrate tap row runs along the top as well as through the band, because the band's n-well cuts the upper gates off from the band's taps.
 

@@ -43,11 +43,62 @@ Each row is three runs of `/usr/bin/time ngspice -b run.sp` in a copy of a sign-
 | The DC sweep, mismatch sample 1 | one | 1851 | 9.1 s | 9.1 | |
 | The DC sweep, with signoff's own `.spiceinit` (`set ngbehavior=hsa` among its lines). One run, in a copy of the folder of `signoff sim` below | one | 3252 | 14.5 s | 14.5 | -0.0290989 |
 
-In these copies, which run without signoff's compatibility mode (below), the two forms differ by 2.5e-5 LSB in dnl_lsb, not by less than the sixth digit. As signoff ran them, in the first and third CI runs, they differ by 3.6e-6 LSB at this point (-0.0291025 and -0.0290989 LSB) and give the same dnl_lsb at mismatch sample 1 (-0.112492 LSB). Both were run once more with reltol=1e-8 and abstol=1e-15 in place of the bench's reltol=1e-5, in scratch folders built as `tests/test_switch_ladder_forms.py` builds its own, and both then gave -0.0290778 LSB within 2e-7. The DC sweep, which starts each code from its neighbour's solution, is the closer of the two at the bench's tolerance. `tests/test_switch_ladder_forms.py` holds the two forms to 1e-4 LSB at every code, at the nominal point and at one mismatch sample, and printed at most 3.3e-5 LSB.
+In these copies, which run without signoff's compatibility mode (below), the two forms differ by 2.5e-5 LSB in dnl_lsb, not by less than the sixth digit. As signoff ran them, in the first and third CI runs, they differ by 3.6e-6 LSB at this point (-0.0291025 and -0.0290989 LSB) and give the same dnl_lsb at mismatch sample 1 (-0.112492 LSB). Both were run once more with reltol=1e-8 and abstol=1e-15 in place of the bench's reltol=1e-5, in scratch folders built as `tests/test_switch_ladder_forms.py` builds its own, and both then gave -0.0290778 LSB within 2e-7. Without signoff's compatibility mode the DC sweep starts each code from its neighbour's solution and is the closer of the two at the bench's tolerance; under it, every point starts afresh ("Newton on the switch bank" below). `tests/test_switch_ladder_forms.py` holds the two forms to 1e-4 LSB at every code, at the nominal point and at one mismatch sample, and printed at most 3.3e-5 LSB.
 
 As signoff runs it, the bench costs about twice the figures above. `taskset -c 0,1 /usr/bin/time signoff sim signoff/vga6.toml switch_ladder --corner tt --at temp=27 --at vdd=1.62`, with nothing else of the project's running, took 418 s and 809 core-seconds for its 41 runs (the point and 40 mismatch samples), 19.7 core-seconds a run. In a copy of one of its folders the deck took 3252 iterations with signoff's `.spiceinit` and 1834 with a `.spiceinit` that only sets one thread. The line that makes the difference is `set ngbehavior=hsa`: with it and the thread line alone the run took 3252 iterations too. Under it the iterations do not follow the number of bits that change. A sweep in Gray-code order, one bit a step, took 3192, and a sweep of 41 points that all stay at code 0 (index 0 to 0.4) took 20 iterations a point, against 2.6 without the line. Scratch decks outside the project show the same on a small scale: a DC sweep of a resistor divider took 3 iterations a point under it and 2 without it. Raising reltol from 1e-5 to 1e-4 saved under 2% of the iterations. The plan's CI table gives `switch_ladder` 110 runs of 11 core-seconds, 20 core-minutes, and the third CI run spent about 41 core-minutes in them by their folders' file times, so the bench is over its share while CI as a whole is at 46 of its 120 core-minutes (60 minutes on 2 cores).
 
-The sweep did not help where every point falls back to gmin stepping. At sf, -40 C, 1.98 V one DC-sweep run took 90 s and 23,890 iterations in a copy of its folder with signoff's `.spiceinit`, and every one of its 133 solutions went through dynamic gmin stepping. The operating-point form did the same there in the first CI run (133 of 133). In the third CI run, 15 of the 110 runs had some gmin stepping. Four of them (ff, sf and tt at -40 C, 1.98 V, and ff at -40 C, 1.62 V) had it at every solution and took 406 s of the 2452 s that the 110 runs took by their folders' file times, and seven more had it in about half. The same copy was also run, with signoff's `.spiceinit` or with one that only sets one thread, with itl2 of 15, 200 and 500, itl1 of 500, vntol of 1e-5, abstol of 1e-11, rshunt of 1e11 to 1e13 and without KLU. None of these removed the gmin stepping, and rshunt moved dnl_lsb by up to 5e-3 LSB. This is where the next saving of the switch bench lies.
+The sweep did not help where every point falls back to gmin stepping. At sf, -40 C, 1.98 V one DC-sweep run took 90 s and 23,890 iterations in a copy of its folder with signoff's `.spiceinit`, and every one of its 133 solutions went through dynamic gmin stepping. The operating-point form did the same there in the first CI run (133 of 133). In the third CI run, 15 of the 110 runs had some gmin stepping. Four of them (ff, sf and tt at -40 C, 1.98 V, and ff at -40 C, 1.62 V) had it at every solution and took 406 s of the 2452 s that the 110 runs took by their folders' file times, and seven more had it in about half. The same copy was also run, with signoff's `.spiceinit` or with one that only sets one thread, with itl2 of 15, 200 and 500, itl1 of 500, vntol of 1e-5, abstol of 1e-11, rshunt of 1e11 to 1e13 and without KLU. None of these removed the gmin stepping, and rshunt moved dnl_lsb by up to 5e-3 LSB. The cause and the cure are in the next section.
+
+## Newton on the switch bank
+
+This is what you meet when a bench solves the extracted switch bank, as the block's static bench will. The runs were made on 2026-12-25 in copies of sign-off run folders, with signoff's own `.spiceinit`, unless a row says otherwise. "Old" is the bank of aefe2b1, "new" the bank of this change.
+
+### How ngspice solves a sweep under signoff's settings
+
+Under `set ngbehavior=hsa`, ngspice-45 solves every point of a DC sweep as a new operating point: its DC transfer curve analysis calls the operating-point routine at each point when the HSPICE flag is set, in place of Newton from the previous point. Each point therefore starts where the kit's models start an operating point, with every MOSFET at vds = 0.1 V and vgs = vth0 + 0.1 V, whatever the node voltages. A sweep costs as much as an `op` a point, and the order of the codes does not matter. If the first 100 iterations do not converge, dynamic gmin stepping takes over. ngspice uses at least 100 here: itl1 of 15, 20 and 30 left the iterations unchanged, and itl1 of 300 added 200 to a failing point.
+
+### Which nodes, which points
+
+The trouble is at the drivers: their outputs (ens, ensb, pdb) and the NAND's inner node. Each is held by one conducting device and loaded only by gates.
+
+| Run | Result |
+|---|---|
+| One nfet_01v8, W = 1 um, gate at 1.98 V, drain held by nothing else, sf, -40 C | No convergence in 1000 iterations at L = 0.15 um. From a nodeset of -0.5 to 0.3 V on the drain it converges in 7 to 10; from 0.5 V and above it does not |
+| The same at tt, ff and sf, W of 1, 2, 4 and 8 um | L = 0.15 um fails at 10 of the 12 pairs of W and corner, L = 0.18 um only at ff with W of 4 and 8 um, L = 0.25 and 0.5 um never. A pfet_01v8 of W = 1 um, L = 0.15 um, gate at 0 V, converges in 5 to 8 iterations at tt, ff, sf and fs |
+| Old bank's schematic at code 21, sf, -40 C, 1.98 V, one `op` | Gmin stepping, 174 iterations. With nodesets at the solution on the six NAND inner nodes alone, 13 iterations; on every driver node, 8. No single nodeset value from 0 to 1.7 V on the NAND nodes converges, as they sit at 0 or at about 1.54 V with the code |
+| Old bank, schematic, the 30 points | Gmin stepping at the same four points as the lasting ones of CI (ff, sf and tt at -40 C, 1.98 V; ff at -40 C, 1.62 V) |
+| Old bank, extracted, the 30 points | 11 points with gmin stepping, 858 solutions |
+| The same netlist with every driver at L = 0.25 um | 30 points with gmin stepping. With the NMOS alone at 0.25 um, at tt, 27 C, 1.62 V, the failures come at every code after the first with bit 5 set: a point's first iteration still sees the previous code's bits, which the B sources read from the last solution |
+| Old extracted bank, driver drains turned to face their outputs, driver L = 0.15, 0.18 and 0.25 um | 4, 0 and 0 points with gmin stepping, and none of the 80 mismatch samples at 0.18 and 0.25 um |
+| The same, each driver merged into one finger of twice the width, NMOS at L = 0.18 or 0.25 um | No point with gmin stepping; one of 80 samples at 0.18 um (1.98 V, seed 12), none at 0.25 um |
+
+In these extractions Magic lists as drain the contact column on the right of each gate. A one-finger device of the MOSFET generator, whose drain column is on the right, comes out with its drawn drain first (`mosfet_examples`). The old drivers had two fingers sharing the output in the middle, so one finger of each had its drain on the output and the other on the rail or the NAND's inner node.
+
+### What was tried and did not work
+
+| Means | Figure |
+|---|---|
+| gminfactor of 100 | 20,478 iterations against 23,503 at ff, -40 C, 1.62 V, but 34,862 against 23,890 at sf, -40 C, 1.98 V |
+| The NAND's inputs swapped, PDB at the bottom, schematic | Gmin stepping at 127 to 131 solutions at the four cold points |
+| The codes stepped in a transient, schematic, sf, -40 C, 1.98 V | At best 25,232 iterations (Gear, trtol 100, 100 ns a code, 1 ns edges), against 22,643 with gmin stepping and about 1,500 for a run that converges. With codes held 1 s, 164,048 to 213,123, and two of six settings did not finish |
+| Schematic drivers at L = 0.18 um, with the leg nodesets at 0.5 V in place of VX | The power-down case with G at VT = 0.2 V still fell into gmin stepping at ff, -40 C, 1.98 V |
+
+### The cure
+
+The drivers are drawn with one finger each, so that every drain faces its output, and their NMOS at L = 0.25 um. Finger widths stay at 1 um (NMOS) and 2 um (PMOS), so the rows, the buses and the cell's 74.92 x 27.26 um are as before. The drivers have less drive, which slows the code's edges; no row of the specification times them. DRC and LVS pass, and `tests/test_switch_bank_newton.py` holds the drain directions on the extracted cell and runs the bench at sf, -40 C, 1.98 V.
+
+The drawn bank was run at all 110 points and samples with `signoff sim signoff/vga6.toml switch_ladder -j 7`. No run fell into gmin stepping, source stepping or the transient operating point. The 110 runs took 1,231 s by their folders' file times, 11.2 s a run, on 7 cores. The same held for `switch_ron`, whose figures moved by at most one in their fifth digit. The old bank had five of its 30 runs in gmin stepping in the same setting.
+
+| Figure | New against old, at the 30 points and at mismatch sample 1 at both supplies | Old against itself with its netlist lines reordered, three orders |
+|---|---|---|
+| dnl_lsb | within 1.1e-5 LSB | up to 7.9e-5 LSB at ss, -40 C, 1.62 V, and 8.1e-5 LSB at sample 1 |
+| inl_lsb | within 2.8e-5 LSB | up to 2.9e-5 LSB |
+| cs_pf | within 0.006% | within 0.01% |
+| pd_leak_na | -0.127% to -0.001%; beyond 0.1% at eight points at -40 C or 27 C, where it is about 64 pA | -0.065% to -0.244% |
+
+At 64 pA the current into S takes values in steps of 5.4e-15 A, which points at the rounding of S's node carried into the branch current through the mesh's milliohm resistors, and reordering the same netlist moves it by up to 0.24%. The 0.1% bound cannot be read there; at 125 C, where it is nA, the change is at most 0.004%.
+
+In a copy of a run folder at tt, 27 C, 1.62 V, mismatch sample 3, the bench at its reltol of 1e-5 read dnl_lsb 2.6e-5 LSB from a run at reltol 1e-8 (-0.102588 against -0.102562 LSB), and took 11.9 s against 44.2 s.
 
 ## CPU cost
 
@@ -74,6 +125,7 @@ Without the one-thread setting, numpy's idle BLAS threads tripled the core-secon
 | `r2r_ladder` | Spread of the seven legs' wiring | 1.12 ohm, 0.0056% of 2R | | the same test |
 | `r2r_ladder` | Leg currents from ngspice against a nodal solve of the same extraction | equal within 1e-4 | within 1e-4 | `tests/test_r2r_ladder_extracted.py::test_currents_agree_with_nodal_analysis` |
 | `r2r_ladder` | Leg currents against the schematic without wiring | -0.22% (LSB leg) to -0.29% (MSB leg), a listed miss | within 0.2% | `tests/test_r2r_ladder_extracted.py::test_currents_within_schematic_bound` |
+| `tests/test_switch_ladder_forms.py::test_forms_agree_at_every_code[tt_mm]` | the DC sweep and the operating-point form within 1e-4 LSB at every code, at one mismatch sample | 2.0e-4 LSB in DNL and 2.1e-4 LSB in INL at one code | Since the drivers were redrawn, the operating-point form, which starts each code from the kit's cold start, stops that far from the solution at one code of sample 3 at the bench's reltol of 1e-5, in the test's ngspice without signoff's compatibility mode. At reltol 1e-8 both forms agree within 1e-7 LSB at every code, and the sweep at 1e-5 reads dnl_lsb within 2.2e-7 LSB of them. The nominal point still passes. |
 
 The ladder is one row of 38 units and two dummies, 40 columns at a 1.25 um pitch, so it is about 25% smaller than the plan's estimate and close to square. The wiring figures include Magic's model of each unit's contact heads (mcons, li and the licon slot), which is the same on every unit. The hand calculation takes each head as the six mcons feeding the li strip (9.95 ohm), the metal as length over width times 0.125 ohm per square, and each via1 as 4.5 ohm.
 
