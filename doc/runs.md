@@ -12,6 +12,7 @@ Each row is one run of `.ci/run` in a fresh clone of the named commit, with a co
 | d88785b | `[spice] init = ["set num_threads=1"]` in `signoff/vga6.toml` | 1837 s | 3610 | 23.9 s | 1783 s |
 | 692a19e | The DC sweep in `benches/switch_ladder.sp`, the test of its two forms, and the repairs of the post scripts and generators | 1442 s | 2743 | 103.2 s | 1308 s |
 | 562782e | The amplifiers and the bias with their 21 target rows, the path swept at 100 points a decade, and the repairs of the amplifier review | 1659 s | 3109 | 163.9 s | 1465 s |
+| d1cc60d | The switch bank's drivers drawn with one finger and NMOS of 0.25 um ("Newton on the switch bank") | 1015 s | 1831 | 154.3 s | 827 s |
 
 The run of 562782e was made alone on cores 0 and 1, on 2026-12-25. A test run of 45 s and four ngspice runs of about 6 s each shared the machine on other cores while it ran. It ended `SIGNOFF OPEN`, with 652 tests passed and 2 listed misses. It took 52 core-minutes, 28 minutes on 2 cores, against the specification's 60 minutes. By their folders' file times the spec stage's runs took these shares.
 
@@ -20,6 +21,14 @@ The run of 562782e was made alone on cores 0 and 1, on 2026-12-25. A test run of
 | `switch_ladder` | 110 | 2293 | 20.8 s | 15 | 25 core-minutes |
 | `amplifiers` | 71 | 446 | 6.3 s | 71, in the operating point with PD high | 10 core-minutes, with the bias's and the resistor arrays' rows |
 | `switch_ron` | 30 | 151 | 5.0 s | 19 | 3 core-minutes |
+
+The run of d1cc60d was made the same way, alone on cores 0 and 1, on 2026-12-25, while only documents were edited on the machine. It ended `SIGNOFF OPEN`, with 658 tests passed and 3 listed misses. It took 31 core-minutes, 17 minutes on 2 cores. No switch bench run fell into gmin stepping.
+
+| Bench | Runs | Seconds by file times | A run | Runs with gmin stepping | The plan's CI table |
+|---|---|---|---|---|---|
+| `switch_ladder` | 110 | 1106 | 10.1 s | 0 | 25 core-minutes |
+| `amplifiers` | 71 | 451 | 6.4 s | 71, in the operating point with PD high | 10 core-minutes, with the bias's and the resistor arrays' rows |
+| `switch_ron` | 30 | 65 | 2.2 s | 0 | 3 core-minutes |
 
 The amplifier bench's sweep of the path at 100 points a decade, in place of 20, costs about 0.3 s a run. In a copy of its folder at ss, 125 C, 1.62 V, with signoff's `.spiceinit`, two runs each took 6.6 and 6.2 s with 100 points and 6.3 and 5.9 s with 20.
 
@@ -55,7 +64,7 @@ This is what you meet when a bench solves the extracted switch bank, as the bloc
 
 ### How ngspice solves a sweep under signoff's settings
 
-Under `set ngbehavior=hsa`, ngspice-45 solves every point of a DC sweep as a new operating point: its DC transfer curve analysis calls the operating-point routine at each point when the HSPICE flag is set, in place of Newton from the previous point. Each point therefore starts where the kit's models start an operating point, with every MOSFET at vds = 0.1 V and vgs = vth0 + 0.1 V, whatever the node voltages. A sweep costs as much as an `op` a point, and the order of the codes does not matter. If the first 100 iterations do not converge, dynamic gmin stepping takes over. ngspice uses at least 100 here: itl1 of 15, 20 and 30 left the iterations unchanged, and itl1 of 300 added 200 to a failing point.
+Under `set ngbehavior=hsa`, ngspice-45 solves every point of a DC sweep as a new operating point. A public copy of ngspice's source shows its DC transfer curve analysis calling the operating-point routine at each point when the HSPICE flag is set, in place of Newton from the previous point, and its BSIM4 load starting an operating point with every MOSFET at vds = 0.1 V and vgs = vth0 + 0.1 V, whatever the node voltages. The runs agree: a sweep whose code never changes took 20 iterations a point ("One switch_ladder run" above). A sweep costs as much as an `op` a point, and the order of the codes does not matter. If the first 100 iterations do not converge, dynamic gmin stepping takes over. ngspice uses at least 100 here: itl1 of 15, 20 and 30 left the iterations unchanged, and itl1 of 300 added 200 to a failing point.
 
 ### Which nodes, which points
 
@@ -85,9 +94,9 @@ In these extractions Magic lists as drain the contact column on the right of eac
 
 ### The cure
 
-The drivers are drawn with one finger each, so that every drain faces its output, and their NMOS at L = 0.25 um. Finger widths stay at 1 um (NMOS) and 2 um (PMOS), so the rows, the buses and the cell's 74.92 x 27.26 um are as before. The drivers have less drive, which slows the code's edges; no row of the specification times them. DRC and LVS pass, and `tests/test_switch_bank_newton.py` holds the drain directions on the extracted cell and runs the bench at sf, -40 C, 1.98 V.
+The drivers are drawn with one finger each, so that every drain faces its output, and their NMOS at L = 0.25 um. Finger widths stay at 1 um (NMOS) and 2 um (PMOS), so the rows, the buses and the cell's size are as before. The drivers have less drive, which slows the code's edges; the only row with a time limit that waits on them, `wake_up`, allows 20 us. DRC and LVS pass, and `tests/test_switch_bank_newton.py` holds the drain directions on the extracted cell and runs the bench at sf, -40 C, 1.98 V.
 
-The drawn bank was run at all 110 points and samples with `signoff sim signoff/vga6.toml switch_ladder -j 7`. No run fell into gmin stepping, source stepping or the transient operating point. The 110 runs took 1,231 s by their folders' file times, 11.2 s a run, on 7 cores. The same held for `switch_ron`, whose figures moved by at most one in their fifth digit. The old bank had five of its 30 runs in gmin stepping in the same setting.
+The drawn bank was run at all 110 points and samples with `signoff sim signoff/vga6.toml switch_ladder -j 7`. No run fell into gmin stepping, source stepping or the transient operating point. The 110 runs took 1,231 s by their folders' file times, 11.2 s a run, on 7 cores. The same held for `switch_ron`, whose figures moved by at most one in their fifth digit. With the old bank, five of the 30 `switch_ron` runs fell into gmin stepping in the same setting.
 
 | Figure | New against old, at the 30 points and at mismatch sample 1 at both supplies | Old against itself with its netlist lines reordered, three orders |
 |---|---|---|
@@ -97,6 +106,8 @@ The drawn bank was run at all 110 points and samples with `signoff sim signoff/v
 | pd_leak_na | -0.127% to -0.001%; beyond 0.1% at eight points at -40 C or 27 C, where it is about 64 pA | -0.065% to -0.244% |
 
 At 64 pA the current into S takes values in steps of 5.4e-15 A, which points at the rounding of S's node carried into the branch current through the mesh's milliohm resistors, and reordering the same netlist moves it by up to 0.24%. The 0.1% bound cannot be read there; at 125 C, where it is nA, the change is at most 0.004%.
+
+For the cells still to come: any gate output held by one conducting NMOS of 0.15 um may stall the same way at -40 C. The amplifier bench's operating point with PD high fell into gmin stepping in all 71 runs of the CI run of 562782e (above), and the amplifiers' PD inverter has an NMOS of 0.42 / 0.15 um (`cells/opamp.py`). That was not run here.
 
 In a copy of a run folder at tt, 27 C, 1.62 V, mismatch sample 3, the bench at its reltol of 1e-5 read dnl_lsb 2.6e-5 LSB from a run at reltol 1e-8 (-0.102588 against -0.102562 LSB), and took 11.9 s against 44.2 s.
 
@@ -131,7 +142,7 @@ The ladder is one row of 38 units and two dummies, 40 columns at a 1.25 um pitch
 
 ## Switch bank figures
 
-The figures below come from the sign-off run of commit 692a19e in "CI on 2 cores", on the extracted ladder and switch bank, unless a row names another run. The first two runs of that table gave the same figures to the digits shown.
+The figures below come from the sign-off run of commit d1cc60d in "CI on 2 cores", on the extracted ladder and switch bank, unless a row names another run.
 
 | Figure | Value | Bound | Run |
 |---|---|---|---|
@@ -140,11 +151,11 @@ The figures below come from the sign-off run of commit 692a19e in "CI on 2 cores
 | Spread of the 13 gates, largest minus smallest over the mean | 0.30 to 0.93%, the worst at ff, -40 C, 1.98 V | at most 2% (`target_switch_ron_spread`) | sign-off, `switch_ron` |
 | DNL of the current into S, both polarities | -0.0170 to -0.0391 LSB, the worst at ss, 125 C, 1.62 V | within 0.05 LSB (`target_ladder_switch_dnl`) | sign-off, `switch_ladder` |
 | INL of the current into S, both polarities | 0.0085 to 0.0196 LSB, the worst at ss, 125 C, 1.62 V | within 0.05 LSB (`target_ladder_switch_inl`) | sign-off, `switch_ladder` |
-| DNL over 40 mismatch samples at tt, 27 C, at 1.62 and 1.98 V | -0.2254 LSB (sample 27, 1.62 V) to +0.1601 LSB (sample 17, 1.98 V) | within 0.3 LSB (`target_ladder_switch_dnl_mismatch`) | sign-off, `switch_ladder` |
-| Current into S with PD high at code 63 | 0.064 nA (ff, -40 C, 1.98 V) to 3.59 nA (sf, 125 C, 1.62 V) | at most 10 nA (`target_switch_pd_leakage`) | sign-off, `switch_ladder` |
+| DNL over 40 mismatch samples at tt, 27 C, at 1.62 and 1.98 V | -0.2250 LSB (sample 27, 1.62 V) to +0.1601 LSB (sample 17, 1.98 V) | within 0.3 LSB (`target_ladder_switch_dnl_mismatch`) | sign-off, `switch_ladder` |
+| Current into S with PD high at code 63 | 0.063 nA (ff, -40 C, 1.98 V) to 3.59 nA (sf, 125 C, 1.62 V) | at most 10 nA (`target_switch_pd_leakage`) | sign-off, `switch_ladder` |
 | Capacitance at S at code 63 | 2.96 pF (sf, -40 C, 1.62 V) to 3.43 pF (fs, 125 C, 1.98 V), five to six times the plan's 0.6 pF | stretch row (`target_switch_s_capacitance`) | sign-off, `switch_ladder` |
 | On-resistance of the S gate of LEG5 against 1 / (gds of the NMOS + gds of the PMOS) from its operating point, on the schematic at tt, 27 C, 1.8 V | 9.455 ohm measured, 8.674 ohm from gds; the channel holds 0.92 mV of the 1 mV, the rest drops across the diffusion | within 20% | `tests/test_switch_bench.py::test_on_resistance_against_device_conductance` |
-| DNL at the step from code 31 to 32 from the post script against the hand value from the written currents, on the schematic at tt, 27 C, 1.8 V | -0.0091858 LSB (VT above VX) and -0.0094638 LSB (below), from the DC sweep, equal to the hand values | within 1e-6 LSB | `tests/test_switch_bench.py::test_step_31_to_32_against_hand_calculation` |
+| DNL at the step from code 31 to 32 from the post script against the hand value from the written currents, on the schematic at tt, 27 C, 1.8 V | -0.0091858 LSB (VT above VX) and -0.0094637 LSB (below), from the DC sweep, equal to the hand values | within 1e-6 LSB | `tests/test_switch_bench.py::test_step_31_to_32_against_hand_calculation` |
 
 At the 30 points the power-down current into S is set by the default gmin of ngspice (about 65 pA) away from 125 C, and by the S diffusions' junction leakage at 125 C. The capacitance at S is mostly the on gates' own: the schematic gives 2.78 pF at tt, 27 C, 1.8 V (`tests/test_switch_bench.py::test_post_script_prints_finite_figures`). The design review's row S-1 carries what that means for the bandwidth.
 
