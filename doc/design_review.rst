@@ -314,7 +314,7 @@ Rows T4-1 to T4-7 correct the plan after the amplifiers and the bias were measur
      - 15 of the 110 ``switch_ladder`` runs of a CI run fell into gmin stepping, and 11 of them took 1,114 of the bench's 2,589 core-seconds.
      - high
      - Find why Newton cannot settle at those points and bring every run out of gmin stepping without moving its figures.
-     - The drivers' NMOS at the least length and their two-finger pairs, half of them extracted with the drain on the rail, stall Newton from the kit's cold start, which signoff's HSPICE mode applies at every point of a sweep. They are redrawn with one finger each and NMOS of 0.25 um (``doc/runs.md``, "Newton on the switch bank"). ``tests/test_switch_bank_newton.py`` holds the drain directions and runs the bench at sf, -40 C, 1.98 V without gmin stepping. The CI run on 2 cores of this change is in ``doc/runs.md`` ("CI on 2 cores").
+     - The drivers' NMOS at the least length and their two-finger pairs, one finger of each extracted with its drain on the rail, stall Newton from the kit's cold start, which signoff's HSPICE mode applies at every point of a sweep. They are redrawn with one finger each and NMOS of 0.25 um (``doc/runs.md``, "Newton on the switch bank"). ``tests/test_switch_bank_newton.py`` holds the drain directions and runs the bench at sf, -40 C, 1.98 V without gmin stepping. The CI run on 2 cores of this change is in ``doc/runs.md`` ("CI on 2 cores").
    * - T4-3
      - A fault whose row runs at 30 points costs 30 runs, although one failing point proves the catch.
      - medium
