@@ -30,7 +30,7 @@ iprobe_a0 0 a0_inn dc 0 ac 0
 xladder vt s s s s s s g 0 r2r_ladder
 
 * The switch bank as its measured 3.4 pF on S and on G. S also carries the inputs of A1 and
-* A2, about 5.7 pF in all, which the bench prints as s_capacitance_pf.
+* A2, about 5 pF in all, which the bench prints as s_capacitance_pf.
 vsense_bank_s s bank_s 0
 cbank_s bank_s 0 3.4p
 cbank_g g 0 3.4p
