@@ -5,7 +5,9 @@ VENV := .venv
 PINNED := $(VENV)/pinned.stamp
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
-CELLS := r2r_ladder switch_bank mosfet_examples
+CELLS := r2r_ladder switch_bank mosfet_examples mim_examples
+# Drawn cells whose schematics cells/opamp.py writes
+AMPLIFIERS := opamp_a0 opamp_a1 opamp_a2
 # Cells drawn as schematics only so far
 SCHEMATIC_CELLS := bias
 # Schematic parts that the benches include
@@ -47,7 +49,7 @@ $(PINNED): pyproject.toml
 	touch $@
 
 layout: venv
-	$(PYTHON) -m luflad.layout.build --out build/gds $(CELLS)
+	$(PYTHON) -m luflad.layout.build --out build/gds $(CELLS) $(AMPLIFIERS)
 
 # Netlists are built apart; signoff's rebuilt check holds cells/ equal to them.
 netlists: venv
@@ -60,7 +62,7 @@ schematics: venv
 	$(PYTHON) cells/opamp.py
 
 extract: venv layout netlists
-	$(SIGNOFF) extract signoff/vga6.toml $(CELLS)
+	$(SIGNOFF) extract signoff/vga6.toml $(CELLS) $(AMPLIFIERS)
 
 signoff: venv layout netlists
 	$(SIGNOFF) run signoff/vga6.toml

@@ -35,13 +35,15 @@ vsense_bank_s s bank_s 0
 cbank_s bank_s 0 3.4p
 cbank_g g 0 3.4p
 
-* A1, transimpedance stage with RF, CF and RC; CF of 2.5 pF is sized for 8.5 pF on S
+* A1, transimpedance stage with RF, CF and RC. CF of 2.5 pF, sized for 8.5 pF on S, is two
+* capacitors of 25 um a side, as the kit's generator draws at most 30 um.
 xa1 vx a1_inn a1_out ib1 pd vdd_a1 0 opamp_a1
 vprobe_a1 a1_inn s dc 0 ac 0
 iprobe_a1 0 a1_inn dc 0 ac 0
 vsense_a1 a1_out out 0
 xrf out s 0 group_r
-xcf out s sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
+xcf1 out s sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf2 out s sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrc s 0 0 group_2r
 
 * A2, follower of S driving G

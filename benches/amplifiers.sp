@@ -1,26 +1,8 @@
-* Amplifiers and bias in the signal path at code 63
+* Amplifier loops and the signal path at code 63
 .include benches/amplifier_path.spice
 
 .control
 set numdgt=6
-
-* Offsets and supply current at VIN = VCM
-op
-let a0_vos_mv = 1000*(v(vx) - v(a0_inn))
-let a1_vos_mv = 1000*(v(vx) - v(a1_inn))
-let a2_vos_mv = 1000*(v(s) - v(a2_inn))
-let cells_ua = 1e6*(i(vsupply_bias) + i(vsupply_a0) + i(vsupply_a1) + i(vsupply_a2))
-let a1_dc_ua = 1e6*i(vsense_a1)
-let idd_ua = cells_ua - a1_dc_ua
-let vout_vcm_mv = 1000*(v(out) - v(vcm))
-print a0_vos_mv a1_vos_mv a2_vos_mv idd_ua a1_dc_ua vout_vcm_mv
-
-* Supply current in power-down
-alter vpd dc = $&supply
-op
-let idd_pd_ua = 1e6*(i(vsupply_bias) + i(vsupply_a0) + i(vsupply_a1) + i(vsupply_a2))
-print idd_pd_ua
-alter vpd dc = 0
 
 * A1's closed loop and the whole path, from VIN
 ac dec 100 1 1g
@@ -42,7 +24,12 @@ let s_current = i(vsense_bank_s) - i(vprobe_a1) + i(vsense_a2_s)
 let s_capacitance = imag(s_current/v(s))/(2*pi*real(frequency))
 meas ac s_capacitance_at find s_capacitance at=5e6
 let s_capacitance_pf = 1e12*s_capacitance_at
-print s_capacitance_pf
+
+* A2's input alone, which its own loop partly hides
+let a2_s_capacitance = imag(i(vsense_a2_s)/v(s))/(2*pi*real(frequency))
+meas ac a2_s_capacitance_at find a2_s_capacitance at=5e6
+let a2_s_capacitance_pf = 1e12*a2_s_capacitance_at
+print s_capacitance_pf a2_s_capacitance_pf
 alter vin ac = 0
 
 * Each amplifier by voltage, then current, injection at its inverting input. The gain is

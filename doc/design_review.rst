@@ -5,7 +5,7 @@ VGA6 scales a signal around VCM by code/64 with a current-mode R-2R ladder whose
 
 Rows DR-1 to DR-10 come from the first review of the plan. Rows DR-11 to DR-15 come from a second review, which read the plan and the specification without simulating. Each of those was checked here by the shortest calculation or simulation that would show it, and all five held for the plan. Rows DR-16 to DR-18 come from a third review of the plan as changed by DR-11 to DR-15, made by one reviewer given only the requirements and the changed plan. DR-16 set R = 10 kOhm, and the ladder is now built at that value.
 
-Where a row's covering test is not built yet, it names the open issue whose part will carry it, or says that no open issue builds that part yet. Row B-1 was found here, while the ladder was redrawn, and row B-2 while the amplifier writer was repaired. Neither is part of the plan's reviews. Rows S-1 to S-6 come from a review of the drawn switch bank by one reviewer given the cell's requirements, its sources and its extracted netlist, who simulated copies of the extracted cell at all 30 points. Rows M-1 to M-4 and R4-1 to R4-3 come from the fourth review of the plan, made after the ladder and the switch bank were drawn and measured. Rows R5-1 to R5-10 come from a review of the changed amplifier design at schematic level. Rows T4-1 to T4-7 correct the plan after the amplifiers were measured at schematic level, and T4-1 withdraws R4-1's ceiling of 75 minutes.
+Where a row's covering test is not built yet, it names the open issue whose part will carry it, or says that no open issue builds that part yet. Row B-1 was found here, while the ladder was redrawn, and row B-2 while the amplifier writer was repaired. Neither is part of the plan's reviews. Rows S-1 to S-6 come from a review of the drawn switch bank by one reviewer given the cell's requirements, its sources and its extracted netlist, who simulated copies of the extracted cell at all 30 points. Rows M-1 to M-4 and R4-1 to R4-3 come from the fourth review of the plan, made after the ladder and the switch bank were drawn and measured. Rows R5-1 to R5-10 come from a review of the changed amplifier design at schematic level. Rows T4-1 to T4-7 correct the plan after the amplifiers were measured at schematic level, and T4-1 withdraws R4-1's ceiling of 75 minutes. Rows L-1 to L-9 come from a review of the drawn amplifiers, and L-10 was found while drawing them.
 
 Findings
 --------
@@ -131,7 +131,7 @@ Found while building
      - CF of 2.5 pF is written in ``benches/amplifier_path.spice`` and the path study as one sky130_fd_pr__cap_mim_m3_1 of 35.4 x 35.4 um, past the 30 um a side that the kit's device generator allows (``sky130_fd_pr__cap_mim_m3_1_defaults`` in the kit's Magic set-up). Found while the amplifier writer's Miller sizes were given their check.
      - low
      - When CF is drawn, it is split into capacitors of at most 30 um a side in parallel, and the benches take the same split.
-     - ``tests/test_schematic_writers.py`` holds the amplifiers' own Miller capacitors to 2 to 30 um. Not built yet: CF is drawn with the amplifiers' layout (issue 16).
+     - ``tests/test_schematic_writers.py`` holds the amplifiers' own Miller capacitors to 2 to 30 um, and ``luflad.layout.mim`` refuses a side past 30 um. ``benches/amplifier_path.spice`` and the path study now write CF as two capacitors of 25 um a side, 0.1% more than the single one. Not built yet: CF itself is drawn with the block (``luflad:block:vga6_layout``).
 
 Switch bank review
 ------------------
@@ -194,7 +194,7 @@ Rows M-1 to M-4 came from measurements of the drawn ladder and switch bank, and 
      - No series-parallel network of four 20 kOhm units gives 10 kOhm, so the plan's RIN, RF0 and RF of four units could not be built (B-1).
      - medium
      - R is eight units, two groups of four in parallel, in series. 2R is sixteen, four such groups in series. A ratio of R to 2R then has 0.43 of a unit's mismatch.
-     - RIN, RF0 and RF are eight units and RS and RC sixteen in ``benches/amplifiers.sp`` and the path study. Not built yet: issue 16 draws them. The resistor arrays' rows (``primitives:spec:resarray_unit_error``, ``primitives:spec:resarray_unit_spread``) and ``vga6:spec:output_offset`` hold it open.
+     - RIN, RF0 and RF are eight units and RS and RC sixteen in ``benches/amplifiers.sp`` and the path study. Not built yet: the open issue of the bias and the resistor arrays draws them. The resistor arrays' rows (``primitives:spec:resarray_unit_error``, ``primitives:spec:resarray_unit_spread``) and ``vga6:spec:output_offset`` hold it open.
    * - M-2
      - The plan gave 0.6 pF at S for the six S gates. The drawn bank measures 2.96 to 3.43 pF over the 30 points, so S carries 7.5 to 8.5 pF with A1's and A2's inputs.
      - high
@@ -340,3 +340,68 @@ Rows T4-1 to T4-7 correct the plan after the amplifiers and the bias were measur
      - low
      - None for the row. The datasheet gives the supply current at both ends of the input range as well.
      - Not built yet: the static bench's supply figures at the input extremes and the datasheet (``vga6:spec:supply_current``, ``luflad:views:datasheet``). No open issue builds them yet.
+
+Review of the drawn amplifiers
+------------------------------
+
+Rows L-1 to L-9 come from one reviewer who had no part in the drawing and was given the amplifier part's requirements, the size table and netlist (``luflad/amplifier.py``), the schematics, the layout generator with the generators it calls, and the extracted netlists of ``opamp_a0``, ``opamp_a1`` and ``opamp_a2``. The reviewer rebuilt the cells from a snapshot of the sources, ran ``signoff run --only drc,lvs`` on them (3 of 3 and 6 of 6 passed), and measured the loops of copies of the extracted cells by double injection at five points with a loop of its own: RF and RC, the ladder as 7.7 kOhm, 3.5 pF on S and CF of 1.1 pF, not the project's bench. Three findings were acted on before the drawing was committed: L-3 (more pads and met1 straps on the taps), L-4 (rings round the sinks and the top mirror) and L-6 (the Miller plates swapped). The reviewer's figures were taken before those changes, on the drawing with A0's second nulling unit. L-10 was found while drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 25 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L-1
+     - Layout capacitance costs every amplifier 7 to 8.6 degrees of phase margin and 6 to 10% of crossover against its schematic. The fold nodes carry 140 and 136 fF of wiring, and their cascodes run at one unit. In the reviewer's loop with CF of 1.1 pF and S at 8.5 pF, A1 falls to 50.7 degrees at ss, 125 C, 1.62 V.
+     - high
+     - The sinks and their cascodes were moved right under the input pair and the input units share their drains, which took the fold wiring from 225 to 140 fF, and A0 took a second nulling unit. Not done: a second unit in the cascode branch, or fold tracks spaced apart, which the reviewer proposes.
+     - ``target_a0_phase_margin``, ``target_a1_phase_margin`` and ``target_a2_phase_margin`` on the drawn cells at all 30 points, and the study ``a1_heavy_s`` with S at 8.5 pF and the bench's CF of 2.5 pF at all 30 points (``doc/runs.md``, "Amplifiers drawn"). Both are run with the bias as a schematic.
+   * - L-2
+     - A0 and A1 took 16,880 um2 each and A2 13,418 um2 when reviewed, 47,178 um2 together, against the plan's 45 x 45 um each and the block's stretch row of 30,000 um2 (``vga6:spec:area``). The A0 and A1 input pair alone, with its rings, takes about 3,900 um2, so the plan's 45 x 45 um was never reachable.
+     - high
+     - Not done: a drawing in two dimensions, with the resistors and capacitors beside the input pair and the sink and PMOS rows folded, aiming at about 6,000 um2 each. The rings of L-4 took the cells to 18,207, 18,484 and 14,351 um2.
+     - The cells' ``area_um2`` figures of the sign-off run. The stretch row ``vga6:spec:area`` is judged on the block, which is not built.
+   * - L-3
+     - Each tap strip and ring reached metal through one mcon, so the farthest tap sat 3 to 5 kOhm of li from its rail.
+     - medium
+     - Each horizontal tap now has a pad to its track at least every 10 um, and the vertical sides and columns of both rings carry a met1 strap with mcons along it.
+     - DRC and LVS of the three cells, and ``tests/test_opamp_layout.py``. Not built yet: a check of the resistance from each rail to every tap, which needs the extraction with wire resistance (row L-10).
+   * - L-4
+     - The sinks and the top mirror are common-centroid with dummies, but have no guard ring of their own.
+     - medium
+     - The sinks now sit in a substrate ring to VSS, and the top mirror in an n-tap ring on VDD inside its own well with a substrate ring outside, as the input pair does.
+     - ``tests/test_opamp_layout.py::test_matched_groups_sit_in_closed_rings`` counts the closed rings round each group's units and dummies in all three cells. Not built yet: the guard ring primitive and its closed-and-tied check (``luflad:primitives:guardring``, ``luflad:primitives:guard_ring_check``).
+   * - L-5
+     - The two sides of each pair are not routed alike: INP to fold_inn 8.65 fF against INN to fold_inp 1.38 fF, INN to VDD 14.0 fF against INP to VDD 4.9 fF, top_mirror 17.6 fF against top_output 16.0 fF.
+     - low
+     - Not done: stubs and tracks of the fold nodes and of INN and INP mirrored about the pair's middle.
+     - ``tests/test_opamp_extracted.py`` prints the systematic offset of each drawn cell against its schematic at tt, 27 C, 1.8 V. With capacitance alone extracted it can show no DC asymmetry (L-10).
+   * - L-6
+     - The Miller capacitors' met3 bottom plates sat on the output gates, about 3.1 fF each to the substrate on the highest-impedance nodes.
+     - low
+     - The met4 top plate is now on the output gate and the bottom plate on the nulling resistor, in the schematic and the layout.
+     - LVS of the three cells, whose schematics write the output gate first on each capacitor.
+   * - L-7
+     - In A0 and A1 every B unit beside a tap column has the column as its neighbour where the A units have a dummy, so the two sides see different surroundings.
+     - low
+     - Not done. A dummy on each side of each column was drawn and passed DRC and LVS, but the runs between columns then held fewer units, LU.3 needed four columns, and A0 grew from 18,207 to 23,420 um2, so it was taken out again.
+     - Not built yet.
+   * - L-8
+     - The reviewer found ``build/extracted`` mixed from two builds, while the generator was being changed.
+     - low
+     - None. Sign-off and ``make extract`` extract from the GDS they build, so the mixture was of the working tree, not of a sign-off run.
+     - Every sign-off run extracts anew.
+   * - L-9
+     - All seven pins, VDD and VSS among them, are 0.34 um met3 stubs 0.8 um apart at the top right corner.
+     - low
+     - Not done: wider supply pins and signal pins spread along the edges, once the block's floorplan places the cells.
+     - Not built yet: the block's layout (``luflad:block:vga6_layout``).
+   * - L-10
+     - The cells are extracted with capacitance only. With wire resistance (``parasitics = "rc"``) Magic gives each cell about 2,090 resistors, most in a mesh between the device body terminals on VSS and VDD, and one run of the amplifier bench took 150 s of ngspice time against 9 s, which would put the amplifiers' CI share near 90 core-minutes.
+     - medium
+     - Found while building. Capacitance only until the taps are drawn so that the mesh shrinks; the reviewer's rc run of A1 moved the systematic offset by 24 uV.
+     - ``doc/runs.md``, "Amplifiers drawn". The issue that draws the amplifiers stays open for it.

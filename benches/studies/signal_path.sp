@@ -33,7 +33,8 @@ xbank leg0 leg1 leg2 leg3 leg4 leg5 term s g vdd vdd vdd vdd vdd vdd pd vdd_bank
 xa1 vx s a1_out ib1 pd vdd_a1 0 opamp_a1
 vsense_a1 a1_out out 0
 xrf out s 0 group_r
-xcf out s sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
+xcf1 out s sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf2 out s sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrc s 0 0 group_2r
 
 * A2, follower of S driving G

@@ -3,13 +3,15 @@
 import argparse
 from pathlib import Path
 
-from luflad.layout import geometry, mosfet_examples, r2r_ladder, switch_bank
+from luflad.layout import geometry, mim_examples, mosfet_examples, opamp, r2r_ladder, switch_bank
 
 CELLS = {
     r2r_ladder.NAME: r2r_ladder.build,
     switch_bank.NAME: switch_bank.build,
     mosfet_examples.NAME: mosfet_examples.build,
+    mim_examples.NAME: mim_examples.build,
 }
+CELLS.update({name: opamp.builder(name) for name in opamp.NAMES})
 
 
 def write(name, folder):

@@ -33,6 +33,7 @@ LAYERS = {
     "met5": (72, 20),
     "met5_label": (72, 5),
     "met5_pin": (72, 16),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -135,6 +136,21 @@ MET2_MIN_WIDTH = 0.14          # m2.1
 MET2_MIN_SPACING = 0.14        # m2.2
 LI_WIDTH = 0.17                # li.1
 LI_SPACING = 0.17              # li.3
+
+# MIM capacitor rules (sky130_fd_pr__cap_mim_m3_1)
+CAPM_WIDTH = 1.0               # capm.1
+CAPM_SPACING = 0.84            # capm.2a
+MIM_PLATE_SPACING = 1.2        # capm.2b, also met3 to a bottom plate in the KLayout deck
+MET3_CAPM_ENCLOSURE = 0.14     # capm.3
+CAPM_VIA3_ENCLOSURE = 0.14     # capm.4
+CAPM_TO_VIA3 = 0.14            # capm.5
+CAPM_TO_VIA2 = 0.14            # capm.8, 0.1 in Magic
+CAPM_TO_MET3 = 0.5             # capm.11, met3 not over the capm
+MET4_MIN_AREA = 0.24           # m4.4a
+
+# The kit's cap_mim_m3_1 generator draws sides of 2 to 30 um (wmin and wmax in
+# libs.tech/magic/sky130A.tcl), which is tighter than capm.1's least width of 1 um.
+MIM_SIDES = (2.0, 30.0)        # um
 
 # Least gate length of each device, from the kit's model bins
 MIN_LENGTH = {

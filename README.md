@@ -4,7 +4,7 @@ VGA6 is a programmable-gain line driver for SKY130 at 1.8 V. It scales a single-
 
 Every device is drawn by the project's own generators in `luflad/layout` with klayout.db. The specification is the locked table in `signoff/vga6.limits.toml` (the block) and `signoff/primitives.limits.toml` (the layout primitives).
 
-The block is not assembled yet. Today the R-2R ladder, the switch bank and the MOSFET generator's examples are drawn and signed off as cells. The amplifiers, the bias, the control logic, the primitives' generators at three parameter sets and the block itself are still to come, and there is no datasheet yet.
+The block is not assembled yet. Today the R-2R ladder, the switch bank, the three amplifiers and the examples of the MOSFET and MIM generators are drawn and signed off as cells. The bias, the amplifiers' resistor arrays, the control logic, the primitives' generators at three parameter sets and the block itself are still to come, and there is no datasheet yet.
 
 ## Block diagram
 
@@ -47,14 +47,16 @@ The state below is that of the sign-off run of the last CI run recorded in `doc/
 | `r2r_ladder` | pass | pass | wire resistance | `switch_ladder`, with the switch bank |
 | `switch_bank` | pass | pass | wire resistance | `switch_ron`, `switch_ladder` |
 | `mosfet_examples` | pass | pass | without wire resistance | none; `tests/test_mosfet.py` compares its extraction with the drawing |
-| `opamp_a0`, `opamp_a1`, `opamp_a2`, `bias` | no layout yet | | schematic only | `amplifiers`, and the studies `signal_path` and `a1_heavy_s` |
+| `mim_examples` | pass | pass | wire resistance | none; `tests/test_mim.py` compares its extracted capacitance with the kit's formula |
+| `opamp_a0`, `opamp_a1`, `opamp_a2` | pass | pass | capacitance only | `amplifiers`, `amplifier_offsets`, and the studies `signal_path` and `a1_heavy_s` |
+| `bias` | no layout yet | | schematic only | the same benches |
 | Control, `vga6` | not built | | | |
 
 | Rows | Met | Open in `signoff/pending` |
 |---|---|---|
 | Block rows of `signoff/vga6.limits.toml` (12 binding, 3 stretch) | none | all 12 binding rows, as the block and its `static`, `thd` and `startup` benches are not built |
 | Primitive rows of `signoff/primitives.limits.toml` | none | all 5, as the generators at three parameter sets are not built |
-| The project's own `target_...` rows of the amplifiers and the bias in `signoff/vga6.toml` (21) | 18 on the schematic | all 21 on the layout, which is not drawn. On the schematic, the offset sigma of the three amplifiers (0.63, 0.57 and 1.44 mV against 0.5, 0.5 and 1 mV) is missed, because the input pairs alone are near those limits, and each of the three has an open row of its own |
+| The project's own `target_...` rows of the amplifiers and the bias in `signoff/vga6.toml` (21) | 18 on the drawn amplifiers with the bias as a schematic | all 21, because signoff judges a row on its schematic item while a cell of its bench, here the bias, has no layout. The offset sigma of the three amplifiers (0.60, 0.57 and 1.70 mV on the drawn cells against 0.5, 0.5 and 1 mV) is missed, because the input pairs alone are near those limits, and each of the three has an open row of its own |
 | The project's own `target_...` rows of the switch bank and ladder in `signoff/vga6.toml` | 6 of 7 | none. The seventh, `target_switch_s_capacitance`, is a stretch row that gates nothing, and reads five to six times the plan's 0.6 pF (row S-1 of `doc/design_review.rst`) |
 
 The figures of each row, at all its points, and the run that made them are in `doc/runs.md`.
@@ -127,7 +129,9 @@ Every pinned package is served by PyPI at the pinned version, so none is replace
 | `r2r_ladder` | The ladder at R = 10 kOhm: 38 sky130_fd_pr__res_high_po_0p69 units of 20 kOhm in one row with a dummy at each end, each R a parallel pair and each 2R two pairs in series, every group common-centroid about the row's centre, substrate taps on both sides | DRC, LVS and extraction with wire resistance pass |
 | `switch_bank` | 13 transmission gates at VX (an S and a G gate for each bit, and the termination's always-on gate) with their drivers from CODE0 to CODE5 and PD | DRC, LVS and extraction with wire resistance pass |
 | `mosfet_examples` | The MOSFET generator's smallest device of each kind and two multi-finger devices | DRC and LVS pass |
-| `opamp_a0`, `opamp_a1`, `opamp_a2`, `bias` | The two-stage amplifier in three sizes and its bias reference (`doc/amplifiers.md`) | Schematics, signed off on the schematic only |
+| `mim_examples` | The MIM generator's sky130_fd_pr__cap_mim_m3_1 of 2 x 2, 30 x 30 and 5 x 12 um, each plate on its own pin | DRC, LVS and extraction with wire resistance pass |
+| `opamp_a0`, `opamp_a1`, `opamp_a2` | The two-stage amplifier in three sizes, drawn by `luflad/layout/opamp.py` from the netlist of `luflad/amplifier.py`, with the Miller capacitors over the resistor units (`doc/amplifiers.md`, Layout) | DRC, LVS and extraction of capacitance pass; wire resistance is not extracted yet (row L-10 of `doc/design_review.rst`) |
+| `bias` | The bias reference (`doc/amplifiers.md`) | Schematic, signed off on the schematic only |
 
 The ladder's ports are labelled on met1, and its signal pins sit within 2.5 um of the row's centre. The 2R legs' middle routes all have the same length and width. The routes from each leg's outer pair to its pin differ by up to 11 um of met2, because the pairs sit at different distances from the centre, and the seven legs' extracted wiring differs by 1.1 ohm (figures and runs in `doc/runs.md`).
 
@@ -144,6 +148,10 @@ The ladder's ports are labelled on met1, and its signal pins sit within 2.5 um o
 `luflad.layout.mosfet` draws nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt devices from a kind, a finger width, a gate length and a finger count. You call `mosfet.draw(layout, Size(kind, width, length, fingers))` once for each size and place the cell it returns with `mosfet.place(canvas, device, x, y, rotation, mirror)`, where the origin is on the 5 nm grid and the rotation is a whole number of quarter turns from 0 to 3. In the device's own coordinates the fingers stand upright across the diffusion. The sources are joined by a met1 bar below, the drains by a met2 plate over the diffusion, and the gates by a contacted poly bar above with a met1 bar on it. The body is left to you: place taps, and an n-well tap for a PMOS.
 
 A size that the rules or the kit's models do not allow is refused with a ValueError that names the input and the rule: a finger under 0.42 um (difftap.2), a length under 0.15 um (0.35 um for pfet_01v8_lvt), a width or length over 100 um, a value off the 5 nm grid, or a finger count outside 1 to 200. You can give any real number, numpy's included (but not a bool), and a float32 value within 10 pm of a grid point is taken as that point. `mosfet.place` refuses an origin off the grid and a rotation that is not a whole number of quarter turns from 0 to 3. The cell `mosfet_examples` holds the smallest device of each kind and two multi-finger devices, so that every sign-off run checks what the generator draws.
+
+### MIM generator
+
+`luflad.layout.mim` draws a sky130_fd_pr__cap_mim_m3_1 with `mim.draw(canvas, x, y, width, length)`, from the lower-left corner of the capm box and its sides in um (width along x), and returns the capm, met3 bottom plate, met4 top and outline boxes. A side outside 2 to 30 um, the range of the kit's own generator, or off the 5 nm grid is refused with a ValueError, and other met3, via3 and capm must be kept `mim.keepout()` (1.2 um, capm.2b) from the bottom plate. `mim.capacitance(width, length, corner)` gives the kit model's capacitance from the coefficients in `libs.tech/ngspice`, and Magic's extraction reads about 4% more, because it also counts the met4 over the bottom plate, which the capm shields in silicon.
 
 ### Switch bank
 

@@ -1,6 +1,6 @@
 # Amplifiers and bias
 
-The three amplifiers of the signal path are one two-stage Miller design in three sizes, `opamp_a0`, `opamp_a1` and `opamp_a2`. `cells/opamp.py` writes all three from one size table into `cells/`, and `bias` is written by `cells/bias.py`. Both are schematics only until their layout is drawn. Their figures at the 30 points, the offset study and the path study are in `doc/runs.md`.
+The three amplifiers of the signal path are one two-stage Miller design in three sizes, `opamp_a0`, `opamp_a1` and `opamp_a2`. The size table and the netlist are in `luflad/amplifier.py`. `cells/opamp.py` writes the three schematics from it into `cells/`, and `luflad/layout/opamp.py` draws the three layouts from the same netlist. `bias` is written by `cells/bias.py` and is a schematic only until its layout is drawn. The figures at the 30 points, the offset study and the path study are in `doc/runs.md`.
 
 ## Ports
 
@@ -16,7 +16,7 @@ The three amplifiers of the signal path are one two-stage Miller design in three
 
 ## Design
 
-The first stage is a pfet_01v8_lvt input pair folded into cascoded NMOS sinks, with a cascoded PMOS mirror at the top that sums the two sides. Each sink carries half the tail plus one bias unit, so the top branch carries one unit. The output branch of the fold carries a floating class-AB control (Monticelli), a pfet_01v8_lvt and an nfet_01v8_lvt in parallel between the gates of the two output devices. Two stacks of diode-connected replicas at half a unit set the control's gates. Each stack's output replica is narrower than an output finger, so each finger carries 2.9 to 4.3 uA at tt. Each output gate has its own cap_mim_m3_1 Miller capacitor to OUT through a nulling resistor of 20 kOhm high_po units. A1 and A2 have two units, whose zero lifts their least phase margin by 12 to 14 degrees.
+The first stage is a pfet_01v8_lvt input pair folded into cascoded NMOS sinks, with a cascoded PMOS mirror at the top that sums the two sides. Each sink carries half the tail plus one bias unit, so the top branch carries one unit. The output branch of the fold carries a floating class-AB control (Monticelli), a pfet_01v8_lvt and an nfet_01v8_lvt in parallel between the gates of the two output devices. Two stacks of diode-connected replicas at half a unit set the control's gates. Each stack's output replica is narrower than an output finger, so each finger carries 2.9 to 4.3 uA at tt. Each output gate has its own cap_mim_m3_1 Miller capacitor to OUT through a nulling resistor of two 20 kOhm high_po units, whose zero lifts the least phase margin by 12 to 14 degrees. A0 had one unit until its layout was drawn. The drawn cell's fold nodes then lost it about 10 degrees, and the second unit brought its least margin back to 64 degrees (`doc/runs.md`, "Amplifiers drawn").
 
 The supply sets the device choices. At 1.62 V and -40 C the two output gates' source-gate voltages and the floating control must fit under the supply, and at 125 C the PMOS output's source-gate voltage must still leave room for the top current source and its cascode. Both output devices and the floating control are therefore LVT. The output PMOS runs at a high current density (2/0.5 um a finger), and each PMOS of the control and its replica sits in its own well on its source. The top devices' drain voltage is set by a drop of six 20 kOhm units above a replica of their cascode, so that it follows the bias current and not a threshold.
 
@@ -24,11 +24,36 @@ Every NMOS current unit is an nfet_01v8 of 8/8 um, and each sink of A0 and A1 is
 
 | Size | Input devices, each | Well of the input pair | Tail | Sinks, each | Output fingers | Miller capacitors | Nulling resistor |
 |---|---|---|---|---|---|---|---|
-| `opamp_a0` | 8 x 60/2 um, 960 um2 | VDD | 15 uA | 10 uA | 8 | two of 15 x 15 um | 20 kOhm |
+| `opamp_a0` | 8 x 60/2 um, 960 um2 | VDD | 15 uA | 10 uA | 8 | two of 15 x 15 um | 40 kOhm |
 | `opamp_a1` | 8 x 60/2 um, 960 um2 | VDD | 15 uA | 10 uA | 13 | two of 15.5 x 15.5 um | 40 kOhm |
 | `opamp_a2` | 8 x 15/2 um, 240 um2 | the common source | 5 uA | 5 uA | 4 | two of 15.5 x 15.5 um | 40 kOhm |
 
 `bias` is a beta-multiplier reference in weak inversion with one high_po unit of 27.4 kOhm, NMOS cascodes on its core, three cascoded LVT PMOS outputs, a start-up that kicks both gate lines and is held off by a sense device once the core runs, and clamps for PD. Its current follows n Ut ln(8)/R, so it rises with temperature.
+
+## Layout
+
+Each amplifier is drawn in four rows, with the channels that join them between the rows.
+
+| Row, from the bottom | Devices |
+|---|---|
+| 1 | The NMOS bias lines, the class-AB control and its stack, the output NMOS, the PD clamps and the PD inverter |
+| 2 | The PMOS tail, bias and cascodes, the top mirror, the output PMOS and the PD clamps in one well on VDD, then the three floating PMOS, each in its own well on its own source |
+| 3 | The folding sinks with their NMOS cascodes, right under the input pair, so that the two fold nodes stay short |
+| 4 | The input pair in its rings, and the resistor units with the two Miller capacitors over them |
+
+The input pair, the folding sinks and the top mirror are each drawn as units in ABBA order with a dummy at each end, so that each side's centroid is the pair's. The input units have two fingers that share one drain, and the sink and top units one finger. The dummies are tied to the pair's body. The input pair sits in an n-tap ring on its well, VDD in A0 and A1 and the common source in A2, as the schematic ties that well, and in a substrate ring to VSS outside it. In A0 and A1 two n-tap columns cross the pair between its units, at the same distance from the middle, because a 60 um finger with taps only above and below it breaks the latch-up rule LU.3 (15 um). Every other row has a substrate strip under it, and each PMOS well an n-tap strip under and over its devices. A device whose finger would be taller than 16 um is drawn with its fingers split, so the three floating PMOS of 32/1 um are two fingers of 16/1 um each, which LVS merges.
+
+The resistor units of a series chain are folded so that each inner node joins two neighbours on the same side, and the spare units of the row are dummies on VSS. The two Miller capacitors sit over the middle of the resistor units on met3 and met4, the one of gate_p under the one of gate_n. Each capacitor's bottom plate is on its output gate and its top plate on its nulling resistor, as the schematic writes it.
+
+Every net holds one met2 track in a channel. A source or gate reaches its track on a met1 stub, a drain or a capacitor plate on a met3 stub. A net that uses more than one channel, and every port, climbs a met3 spine in the column right of the rows. The ports leave on met3 at the top edge of the cell. The rows, units and channels come from the size table, so a new size is drawn by `make layout` without new coordinates. The router stops with an error that names the net when a stub finds no free place.
+
+| Cell | Size | Area |
+|---|---|---|
+| `opamp_a0` | WIDTH_A0 | AREA_A0 |
+| `opamp_a1` | WIDTH_A1 | AREA_A1 |
+| `opamp_a2` | WIDTH_A2 | AREA_A2 |
+
+The three cells take about eight times the plan's 45 x 45 um each. The 60 um input fingers, the one-row pattern and the free room beside the shorter rows take most of it, and a denser drawing is still to come.
 
 ## Offset
 
