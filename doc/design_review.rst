@@ -199,7 +199,7 @@ Rows M-1 to M-4 came from measurements of the drawn ladder and switch bank, and 
      - The plan gave 0.6 pF at S for the six S gates. The drawn bank measures 2.96 to 3.43 pF over the 30 points, so S carries 7.5 to 8.5 pF with A1's and A2's inputs.
      - high
      - The bandwidth budget counts the measured capacitance, and CF and CF0 are sized for peaking and phase margin with the node pole inside the loop.
-     - ``target_switch_s_capacitance`` prints the extracted figure at all 30 points (``doc/runs.md``). The path study with the drawn bank is in ``doc/runs.md``. Not built yet: the rows ``vga6:spec:bandwidth`` and ``vga6:spec:gain_peaking``.
+     - ``target_switch_s_capacitance`` prints the extracted figure at all 30 points (``doc/runs.md``). The path study with the drawn bank and the drawn amplifiers gives 5.01 MHz at tt, 27 C, 1.8 V and 5.27 MHz at ss, 125 C, 1.62 V without peaking, and the amplifier bench reads 5.28 to 5.41 pF on S at those points (``doc/runs.md``, "Amplifiers drawn"). Not built yet: the rows ``vga6:spec:bandwidth`` and ``vga6:spec:gain_peaking``.
    * - M-3
      - The CI table assumed 5 to 6 s of model loading a run, but the cost is Newton iterations on the RC-extracted netlist, and ngspice's default worker threads cost 1.76 times the core-seconds.
      - high
@@ -219,7 +219,7 @@ Rows M-1 to M-4 came from measurements of the drawn ladder and switch bank, and 
      - A2's input also sits on S, so S carries 7.5 to 8.5 pF, and a CF sized for 6 pF peaks by 1.35 to 1.7 dB.
      - medium
      - A2's input devices are a quarter of the others' area with their well tied to their source, and CF is sized for 8.5 pF.
-     - ``target_a1_phase_margin`` and ``target_a1_peaking`` hold A1's loop on the schematic with the bank's 3.4 pF and both amplifiers' inputs at S, and ``tests/test_amplifier_checks.py`` measures A2's input at S at 5 MHz as 101.9 fF, far less than the 1 to 2.5 pF estimated, because its well sits on its source (``doc/runs.md``). Not built yet: ``vga6:spec:gain_peaking`` and ``vga6:spec:bandwidth``.
+     - ``target_a1_phase_margin`` and ``target_a1_peaking`` hold A1's loop with the bank's 3.4 pF and both amplifiers' inputs at S, now on the drawn amplifiers. ``tests/test_amplifier_checks.py`` measures A2's input at S at 5 MHz as 101.9 fF on the schematic, and the amplifier bench's ``a2_s_capacitance_pf`` reads 0.17 pF on the drawn A2, far less than the 1 to 2.5 pF estimated, because its well sits on its source. With S at 8.5 pF the drawn A1 keeps 56.4 degrees and peaks by at most 0.204 dB at the 30 points (``doc/runs.md``, "Amplifiers drawn"). Not built yet: ``vga6:spec:gain_peaking`` and ``vga6:spec:bandwidth``.
    * - R4-3
      - startup clears power-down once and never sets it through the port, so a power-down latch that cannot be written to 1 passes serial_load.
      - low
@@ -386,7 +386,7 @@ Rows L-1 to L-9 come from one reviewer who had no part in the drawing and was gi
      - The met4 top plate is now on the output gate and the bottom plate on the nulling resistor, in the schematic and the layout.
      - LVS of the three cells, whose schematics write the output gate first on each capacitor.
    * - L-7
-     - In A0 and A1 every B unit beside a tap column has the column as its neighbour where the A units have a dummy, so the two sides see different surroundings.
+     - In each input pair the units beside a tap column are all B units (dABcBAABcBAd), where the A units at the ends have a dummy as their neighbour, so the two sides see different surroundings.
      - low
      - Not done. A dummy on each side of each column was drawn and passed DRC and LVS, but the runs between columns then held fewer units, LU.3 needed four columns, and A0 grew from 18,207 to 23,420 um2, so it was taken out again.
      - Not built yet.

@@ -76,7 +76,7 @@ Other targets: `make venv` makes `.venv` alone, `make layout` writes every GDS i
 
 ## Working with the sign-off
 
-CI must end within 60 minutes on a machine of 2 cores, the specification's limit. In the CI run of d1cc60d on 2 cores, CI took 17 minutes and sign-off's spec stage 14 minutes, most of it in the switch benches. That run's figures, the benches' shares and the earlier runs are in `doc/runs.md` ("CI on 2 cores"). A sign-off run empties and then fills `build/signoff/vga6/`.
+CI must end within 60 minutes on a machine of 2 cores, the specification's limit. In the CI run of 1bc4e63 on 2 cores, CI took 16 minutes and sign-off's spec stage 12 minutes, most of it in the switch benches and the amplifier benches. That run's figures, the benches' shares and the earlier runs are in `doc/runs.md` ("CI on 2 cores"). A sign-off run empties and then fills `build/signoff/vga6/`.
 
 | Path under `build/signoff/vga6/` | Contents |
 |---|---|

@@ -41,19 +41,19 @@ Each amplifier is drawn in four rows, with the channels that join them between t
 | 3 | The folding sinks with their NMOS cascodes, right under the input pair, so that the two fold nodes stay short |
 | 4 | The input pair in its rings, and the resistor units with the two Miller capacitors over them |
 
-The input pair, the folding sinks and the top mirror are each drawn as units in ABBA order with a dummy at each end, so that each side's centroid is the pair's. The input units have two fingers that share one drain, and the sink and top units one finger. The dummies are tied to the pair's body. The input pair sits in an n-tap ring on its well, VDD in A0 and A1 and the common source in A2, as the schematic ties that well, and in a substrate ring to VSS outside it. In A0 and A1 two n-tap columns cross the pair between its units, at the same distance from the middle, because a 60 um finger with taps only above and below it breaks the latch-up rule LU.3 (15 um). Every other row has a substrate strip under it, and each PMOS well an n-tap strip under and over its devices. A device whose finger would be taller than 16 um is drawn with its fingers split, so the three floating PMOS of 32/1 um are two fingers of 16/1 um each, which LVS merges.
+The input pair, the folding sinks and the top mirror are each drawn as units in ABBA order with a dummy at each end, so that each side's centroid is the pair's. The input units have two fingers that share one drain, and the sink and top units one finger. The dummies are tied to the pair's body. The input pair sits in an n-tap ring on its well, VDD in A0 and A1 and the common source in A2, as the schematic ties that well, and in a substrate ring to VSS outside it. The top mirror has the same two rings on VDD, and the sinks a substrate ring. Two n-tap columns cross each input pair between its units, at the same distance from the middle. A0's and A1's fingers of 60 um with taps only above and below them would break the latch-up rule LU.3 (15 um). The generator adds the columns to any ringed group of fingers over 14 um, so A2's pair of 15 um has them too, although it would pass without. Every other part of a row has a substrate strip under it, and each PMOS well an n-tap strip under and over its devices. Each strip and ring reaches its track at least every 10 um, and the rings' sides and columns carry a met1 strap. A device whose finger would be taller than 16 um is drawn with its fingers split, so the three floating PMOS of 32/1 um are two fingers of 16/1 um each, which LVS merges.
 
-The resistor units of a series chain are folded so that each inner node joins two neighbours on the same side, and the spare units of the row are dummies on VSS. The two Miller capacitors sit over the middle of the resistor units on met3 and met4, the one of gate_p under the one of gate_n. Each capacitor's bottom plate is on its output gate and its top plate on its nulling resistor, as the schematic writes it.
+The resistor units of a series chain are folded so that each inner node joins two neighbours on the same side, and the spare units of the row are dummies on VSS. The two Miller capacitors sit over the middle of the resistor units on met3 and met4, the one of gate_p under the one of gate_n. Each capacitor's met4 top plate is on its output gate and its met3 bottom plate on its nulling resistor, so that the plate nearer the substrate hangs on the lower impedance. The spare resistor units are dummies, shorted on met1 and tied to the substrate strip under them.
 
 Every net holds one met2 track in a channel. A source or gate reaches its track on a met1 stub, a drain or a capacitor plate on a met3 stub. A net that uses more than one channel, and every port, climbs a met3 spine in the column right of the rows. The ports leave on met3 at the top edge of the cell. The rows, units and channels come from the size table, so a new size is drawn by `make layout` without new coordinates. The router stops with an error that names the net when a stub finds no free place.
 
 | Cell | Size | Area |
 |---|---|---|
-| `opamp_a0` | WIDTH_A0 | AREA_A0 |
-| `opamp_a1` | WIDTH_A1 | AREA_A1 |
-| `opamp_a2` | WIDTH_A2 | AREA_A2 |
+| `opamp_a0` | 120.34 x 151.30 um | 18,207 um2 |
+| `opamp_a1` | 122.17 x 151.30 um | 18,484 um2 |
+| `opamp_a2` | 108.67 x 132.07 um | 14,351 um2 |
 
-The three cells take about eight times the plan's 45 x 45 um each. The 60 um input fingers, the one-row pattern and the free room beside the shorter rows take most of it, and a denser drawing is still to come.
+The three cells take seven to nine times the plan's 45 x 45 um each. The 60 um input fingers, the one-row pattern and the free room beside the shorter rows take most of it, and a denser drawing is still to come.
 
 ## Offset
 
@@ -82,7 +82,8 @@ The headroom run of `doc/runs.md` read |VDS| - |VDSAT| of every amplifier device
 
 | Bench | Contents | Figures |
 |---|---|---|
-| `benches/amplifiers.sp` | A0 with RIN, RS and RF0, the ladder at code 63, A1 with RF, CF of 2.5 pF and RC, A2 following S into G, the bias, 3.4 pF for the switch bank on S and on G, and the load. Its netlist is `benches/amplifier_path.spice` | offsets, supply current active and with PD high, each amplifier's gain at 1 Hz and at 1 MHz, its phase margin and crossover, A1's peaking, the path's bandwidth and peaking, and the capacitance at S (`s_capacitance_pf`) |
+| `benches/amplifiers.sp` | A0 with RIN, RS and RF0, the ladder at code 63, A1 with RF, CF of 2.5 pF (two capacitors of 25 um a side) and RC, A2 following S into G, the bias, 3.4 pF for the switch bank on S and on G, and the load. Its netlist is `benches/amplifier_path.spice` | each amplifier's gain at 1 Hz and at 1 MHz, its phase margin and crossover, A1's peaking, the path's bandwidth and peaking, the capacitance at S (`s_capacitance_pf`) and A2's part of it (`a2_s_capacitance_pf`) |
+| `benches/amplifier_offsets.sp` | The same netlist at its operating point alone, so that the 40 mismatch samples of the offset rows need no AC analysis | offsets, supply current active and with PD high |
 | `benches/studies/a1_heavy_s.sp` | The same netlist with a capacitor added to S so that S holds 8.5 pF, the plan's full load, run only by `signoff sim` | A1's peaking, phase margin and crossover, the path's bandwidth and peaking |
 | `benches/studies/signal_path.sp` | The same path with the switch bank in place of its capacitance, run only by `signoff sim`, with the drawn ladder and bank extracted unless you give `--schematic` | bandwidth, peaking, supply current, VOUT - VCM |
 | `benches/studies/bias_reference.sp` | The bias alone, run outside signoff at each corner | IB0 over temperature and supply, the cell's current, start-up, PD |
@@ -92,4 +93,4 @@ RIN, RF0 and RF are eight 20 kOhm units each, two groups of four in parallel in 
 
 S holds the bank's 3.4 pF and the inputs of A1 and A2, about 5 pF in all, so `target_a1_peaking` is judged at that load and not at the plan's 8.5 pF. The study `a1_heavy_s` shows the margin left at 8.5 pF (`doc/runs.md`, "Capacitance at S, and A1's loop with 8.5 pF"). The bench sweeps the path at 100 points a decade, because 20 points a decade read a peaking of 1.01 dB as 0.9966 dB (`doc/runs.md`, "The path lines on a known loop").
 
-To run the bench while designing, build the netlists with `make layout netlists` and use `signoff sim signoff/vga6.toml amplifiers --schematic`, with `--corner` and `--at` as for the other benches. The studies run the same way at the points you name, for example `signoff sim signoff/vga6.toml a1_heavy_s --schematic --at temp=-40,27,125 --at vdd=1.62,1.98` for all 30 points.
+To run the bench while designing, build the layouts and netlists with `make layout netlists` and use `signoff sim signoff/vga6.toml amplifiers`, with `--corner` and `--at` as for the other benches. It then runs the drawn amplifiers as signoff extracts them, and `--schematic` runs their schematics. The studies run the same way at the points you name, for example `signoff sim signoff/vga6.toml a1_heavy_s --schematic --at temp=-40,27,125 --at vdd=1.62,1.98` for all 30 points.

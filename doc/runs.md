@@ -13,13 +13,14 @@ Each row is one run of `.ci/run` in a fresh clone of the named commit, with a co
 | 692a19e | The DC sweep in `benches/switch_ladder.sp`, the test of its two forms, and the repairs of the post scripts and generators | 1442 s | 2743 | 103.2 s | 1308 s |
 | 562782e | The amplifiers and the bias with their 21 target rows, the path swept at 100 points a decade, and the repairs of the amplifier review | 1659 s | 3109 | 163.9 s | 1465 s |
 | d1cc60d | The switch bank's drivers drawn with one finger and NMOS of 0.25 um ("Newton on the switch bank") | 1015 s | 1831 | 154.3 s | 827 s |
+| 1bc4e63 | The three amplifiers drawn and extracted with capacitance alone, the offsets on a bench of their own, and `mim_examples` | 934 s | 1651 | 170.0 s | 716 s |
 
 The run of 562782e was made alone on cores 0 and 1, on 2026-12-25. A test run of 45 s and four ngspice runs of about 6 s each shared the machine on other cores while it ran. It ended `SIGNOFF OPEN`, with 652 tests passed and 2 listed misses. It took 52 core-minutes, 28 minutes on 2 cores, against the specification's 60 minutes. By their folders' file times the spec stage's runs took these shares.
 
 | Bench | Runs | Seconds by file times | A run | Runs with gmin stepping | The plan's CI table |
 |---|---|---|---|---|---|
 | `switch_ladder` | 110 | 2293 | 20.8 s | 15 | 25 core-minutes |
-| `amplifiers` | 71 | 446 | 6.3 s | 71, in the operating point with PD high | 10 core-minutes, with the bias's and the resistor arrays' rows |
+| `amplifiers` | 71 | 446 | 6.3 s | 71, in every power-up operating point | 10 core-minutes, with the bias's and the resistor arrays' rows |
 | `switch_ron` | 30 | 151 | 5.0 s | 19 | 3 core-minutes |
 
 The run of d1cc60d was made the same way, alone on cores 0 and 1, on 2026-12-25, while only documents were edited on the machine. It ended `SIGNOFF OPEN`, with 658 tests passed and 3 listed misses. It took 31 core-minutes, 17 minutes on 2 cores. No switch bench run fell into gmin stepping.
@@ -27,8 +28,17 @@ The run of d1cc60d was made the same way, alone on cores 0 and 1, on 2026-12-25,
 | Bench | Runs | Seconds by file times | A run | Runs with gmin stepping | The plan's CI table |
 |---|---|---|---|---|---|
 | `switch_ladder` | 110 | 1106 | 10.1 s | 0 | 25 core-minutes |
-| `amplifiers` | 71 | 451 | 6.4 s | 71, in the operating point with PD high | 10 core-minutes, with the bias's and the resistor arrays' rows |
+| `amplifiers` | 71 | 451 | 6.4 s | 71, in every power-up operating point | 10 core-minutes, with the bias's and the resistor arrays' rows |
 | `switch_ron` | 30 | 65 | 2.2 s | 0 | 3 core-minutes |
+
+The run of 1bc4e63 was made the same way, alone on cores 0 and 1, on 2026-12-25, while scratch simulations and a reviewer's runs shared the machine on other cores. It ended `SIGNOFF OPEN`, with 726 tests passed and 3 listed misses. It took 28 core-minutes, 16 minutes on 2 cores. The amplifiers' two benches took 395 core-seconds, 6.6 core-minutes, within their 10 core-minutes.
+
+| Bench | Runs | Seconds by file times | A run | Runs with gmin stepping | The plan's CI table |
+|---|---|---|---|---|---|
+| `switch_ladder` | 110 | 930 | 8.5 s | 0 | 25 core-minutes |
+| `amplifiers` | 31 | 278 | 9.0 s | 31, in every power-up operating point | 10 core-minutes for both, with the bias's and the resistor arrays' rows |
+| `amplifier_offsets` | 71 | 117 | 1.6 s | 71, in the operating point with PD low | |
+| `switch_ron` | 30 | 59 | 2.0 s | 0 | 3 core-minutes |
 
 The amplifier bench's sweep of the path at 100 points a decade, in place of 20, costs about 0.3 s a run. In a copy of its folder at ss, 125 C, 1.62 V, with signoff's `.spiceinit`, two runs each took 6.6 and 6.2 s with 100 points and 6.3 and 5.9 s with 20.
 
@@ -350,6 +360,61 @@ Against 27 C the current is 0.84 at -40 C and 1.23 at 125 C at every corner, and
 | ss, 125 C, 1.62 V | all schematics | 5.17 MHz | 0 dB | 0.98332 | 249.0 uA | +0.051 mV | |
 
 A run with the extracted cells took 76 to 84 s and 75 to 84 core-seconds, nearly all of it the RC-extracted switch bank, and a run of the schematics about 2 s. The extracted cells give 1.7% more bandwidth and 0.3% less gain than the schematics. The gain is about what the ladder's extracted contact heads and wiring take from each leg (the listed miss of `tests/test_r2r_ladder_extracted.py` below). The kit's ss corner keeps the resistors and capacitors nominal, so the ss rows are not the plan's slow crossing, which was run only on the amplifier bench (above). Neither point is under 2.4 MHz or over 1 dB. An earlier record of this table, made with `--schematic` alone and a sweep of 20 points a decade, named the schematic figures as those of the drawn bank. With the design of 872843c the schematic runs gave 4.73 and 5.28 MHz. Before A1 and A2 took a second nulling unit, the committed sizes gave 5.80 and 6.13 MHz, so the extra phase margin of A1's loop costs about 0.9 MHz.
+
+## Amplifiers drawn
+
+The runs below were made on 2026-12-25 with the drawing of 1bc4e63, as `signoff sim signoff/vga6.toml BENCH` with `-j 4`, each run on one ngspice thread. The three amplifiers are extracted with capacitance alone and the bias is its schematic, so signoff prints every row "on the schematic". The switch bank and the ladder are extracted with wire resistance where a bench holds them.
+
+### Figures at the 30 points
+
+| Row | Limit | Least | Where | Greatest | Where |
+|---|---|---|---|---|---|
+| `target_a0_gbw` | at least 13 MHz | 14.943 MHz | ff, -40 C, 1.62 V | 20.272 MHz | fs, 125 C, 1.98 V |
+| `target_a1_gbw` | at least 13 MHz | 14.612 MHz | ff, -40 C, 1.62 V | 19.28 MHz | ss, 125 C, 1.98 V |
+| `target_a2_gbw` | at least 5 MHz | 5.3803 MHz | ff, -40 C, 1.62 V | 6.7299 MHz | ss, 125 C, 1.98 V |
+| `target_a0_phase_margin` | at least 55 deg | 64.674 deg | sf, 125 C, 1.62 V | 70.828 deg | fs, 27 C, 1.98 V |
+| `target_a1_phase_margin` | at least 55 deg | 62.496 deg | ff, -40 C, 1.62 V | 67.034 deg | fs, 125 C, 1.98 V |
+| `target_a2_phase_margin` | at least 55 deg | 64.51 deg | ff, -40 C, 1.62 V | 70.284 deg | ss, 27 C, 1.98 V |
+| `target_a1_peaking` | at most 1 dB | 0 dB | every point | 0 dB | every point |
+| `target_a0_dc_gain` | at least 70 dB | 78.277 dB | sf, 125 C, 1.62 V | 88.638 dB | ss, 27 C, 1.98 V |
+| `target_a1_dc_gain` | at least 70 dB | 79.569 dB | sf, 125 C, 1.62 V | 93.463 dB | ss, -40 C, 1.98 V |
+| `target_a2_dc_gain` | at least 70 dB | 78.737 dB | fs, 125 C, 1.62 V | 91.13 dB | ss, 27 C, 1.98 V |
+| `target_amplifier_supply` | at most 365 uA | 124.05 uA | ff, -40 C, 1.62 V | 252.42 uA | fs, 125 C, 1.98 V |
+| `target_a0_offset` | within 0.3 mV | -0.071734 mV | sf, 125 C, 1.62 V | -0.019862 mV | ss, 27 C, 1.98 V |
+| `target_a1_offset` | within 0.3 mV | -0.052561 mV | sf, 125 C, 1.62 V | -0.014837 mV | sf, -40 C, 1.98 V |
+| `target_a2_offset` | within 0.3 mV | -0.12259 mV | ff, 125 C, 1.62 V | -0.04834 mV | ss, 27 C, 1.98 V |
+
+At tt, 27 C, 1.8 V the gain-bandwidths read 17.486 and 16.741 MHz (rows of 14 MHz), the supply 173.37 uA (row of 180 uA) and the power-down current 0.010855 uA (row of 0.1 uA). Over the 40 samples the offset sigmas read 0.598, 0.571 and 1.700 mV against 0.5, 0.5 and 1 mV, and are missed. An earlier drawing without the rings of L-4, whose extracted netlist orders its devices differently and so draws other samples, gave 0.736, 0.684 and 1.276 mV, and the schematics 0.629, 0.571 and 1.435 mV. The spread between these draws is about what 40 samples give, but A2's 1.700 mV is above every draw so far.
+
+### Phase margin of A0
+
+The first drawing put the folding sinks in the bottom row, so each fold node ran through three channels and a spine, and each input unit had one finger and its own drain. The fold nodes then held 225 fF of wiring, and A0's phase margin read 49.3 to 54.8 degrees at the 30 points, against 61.7 to 66.6 degrees on the schematic. With the sinks and their cascodes moved right under the input pair, and input units of two fingers sharing a drain, the fold wiring fell to 140 fF and the margin rose to 54.0 to 59.0 degrees, still under 55 at three points. A second nulling unit, which A1 and A2 already had, brought it to 64.4 to 70.5 degrees, and the drawing of 1bc4e63 reads 64.7 to 70.8 degrees.
+
+### The signal path with the drawn cells
+
+`signal_path` holds the whole path at code 63 with the drawn ladder and switch bank, extracted with wire resistance, the drawn amplifiers and the bias schematic. A1's loop is read from the amplifier bench at the same point, which holds the bank as its 3.4 pF.
+
+| Point | -3 dB bandwidth | Peaking | A1's phase margin | A1's crossover | Capacitance at S | A2's input at S | Plan |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 5.013 MHz | 0 dB | 65.5 deg | 6.37 MHz | 5.277 pF | 0.171 pF | 5.7 MHz, at most 0.8 dB |
+| ss, 125 C, 1.62 V | 5.272 MHz | 0 dB | 63.8 deg | 7.23 MHz | 5.414 pF | 0.168 pF | 4.5 MHz at the slow crossing |
+
+Neither point is under 2.4 MHz or over 1 dB, so CF and the sizes stay. A2's input adds 0.17 pF at S inside its own loop on the drawn cell, against 0.10 pF on the schematic, because the drawing adds 64 fF of wiring capacitance to A2's INP. S holds about 5.3 to 5.4 pF, not the plan's 7.5 to 8.5 pF. With S raised to 8.5 pF (`a1_heavy_s`, all 30 points) A1's phase margin reads 56.4 to 63.1 degrees, least at ff, -40 C, 1.62 V, its peaking at most 0.204 dB, and the path's bandwidth 5.26 to 5.69 MHz. The ss rows are at the kit's ss corner with the passives nominal, not the plan's slow crossing.
+
+### Cross-checks
+
+| Check | Result | Run |
+|---|---|---|
+| Systematic offset of each drawn cell against its schematic at tt, 27 C, 1.8 V | A0 -0.025415 against -0.025415 mV, A1 -0.019034 against -0.019034 mV, A2 -0.062293 against -0.062294 mV. With capacitance alone extracted the drawing cannot move a DC figure, so this check only shows that the drawn devices match the schematic's | `tests/test_opamp_extracted.py` |
+| Extracted MIM capacitance against W x L times the kit's area coefficient plus its perimeter term | 30 x 30 um: 1899.2 fF against 1819.8 fF, +4.37%, within 5%. 5 x 12 um reads +4.98% and 2 x 2 um +6.84%, printed and not held, because Magic adds the met4 over the bottom plate, about 86 aF/um2 | `tests/test_mim.py` on `mim_examples` |
+
+### Wire resistance
+
+With `parasitics = "rc"` Magic gave the first drawing of A1 2,086 resistors and 1,122 capacitors, 933 of the resistors on VSS and 431 on VDD. Each device's body terminal is its own node, and extresist joins them and the tap contacts in a mesh of resistors from 0.09 ohm to 1.6e12 ohm. One run of the amplifier bench at tt, 27 C, 1.8 V then took 150 s of ngspice analysis time, against 9.3 s with capacitance alone, with the same 849 Newton iterations in its first operating point (12.1 s against 0.82 s). Moving the tap contacts 2 um apart took the count to 2,278. At 150 s a run, the amplifiers' 31 bench runs alone would take about 78 core-minutes, so the cells are extracted with capacitance alone, and row L-10 of `doc/design_review.rst` holds it open. In that rc run the offsets moved by +8.4, +8.4 and +23.6 uV and the supply current by -2.56 uA against capacitance alone.
+
+### Newton in the amplifier benches
+
+Every amplifier run falls into gmin stepping in each power-up operating point: the bench's first `op` and the one that each `ac` solves again, eight a run. The operating point with PD high converges directly. From the models' cold start, Newton settles with a fold cascode's top mirror near 0 V and the output above VDD. A reduced circuit, the folded cascode with ideal bias and its output looped to INP, still stalls, and converges once the NMOS cascodes are shorted or the top gates moved to the summing side. A PD inverter of 0.42/0.25 um changed nothing at the 31 points tried, longer or wider cascodes and top devices changed nothing in runs of one amplifier at tt, and neither did `.nodeset` on the fold, mirror and gate nodes of the drawn cells at tt. This is why the offsets, whose 40 samples need only the operating point, have a bench of their own (`benches/amplifier_offsets.sp`).
 
 ## Listed misses
 
