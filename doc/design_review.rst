@@ -403,5 +403,5 @@ Rows L-1 to L-9 come from one reviewer who had no part in the drawing and was gi
    * - L-10
      - The cells are extracted with capacitance only. With wire resistance (``parasitics = "rc"``) Magic gives each cell about 2,090 resistors, most in a mesh between the device body terminals on VSS and VDD, and one run of the amplifier bench took 150 s of ngspice time against 9 s, which would put the amplifiers' CI share near 90 core-minutes.
      - medium
-     - Found while building. Capacitance only until the taps are drawn so that the mesh shrinks; the reviewer's rc run of A1 moved the systematic offset by 24 uV.
+     - Found while building. Capacitance only. A run of the bench with wire resistance at all 30 points kept every amplifier row, with the gain-bandwidth up to 0.44 MHz lower, the phase margin within 1 degree and the DC gain up to 1.95 dB lower, and the reviewer's rc run of A1 moved the systematic offset by 24 uV. Redrawn taps cut the run only to 90 to 110 s. Wire resistance in CI needs the amplifiers' operating points to converge without gmin stepping.
      - ``doc/runs.md``, "Amplifiers drawn". The issue that draws the amplifiers stays open for it.

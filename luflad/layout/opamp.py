@@ -1,10 +1,11 @@
 # Amplifier layout
 
-"""Each amplifier is drawn in four rows from the netlist of luflad.amplifier:
-the folding sinks, the other NMOS, the PMOS, and the input pair beside the
-resistors with the two Miller capacitors over them. Matched devices are
-split into one-finger units in ABBA order with a dummy at each end. A row
-has its body taps in a strip of li under it, one segment for each well.
+"""Each amplifier is drawn in four rows from the netlist of luflad.amplifier,
+from the bottom: the other NMOS, the PMOS, the folding sinks with their
+cascodes, and the input pair beside the resistors with the two Miller
+capacitors over them. Matched devices are units in ABBA order with a dummy
+at each end, inside their own rings. Each other part of a row has a li tap
+strip under it, and a PMOS well one over it too.
 
 Nets are joined in the channels between rows. Each net holds one met2 track
 in a channel, and every terminal reaches its track straight up or down: a
@@ -84,9 +85,9 @@ class Element:
     taps: bool = True           # whether the row's body strip runs under it
 
 
-# Rows of each amplifier, by device name; a tuple is a matched group
-# The folding sinks and their cascodes sit right under the input pair, so that
-# the two fold nodes, whose poles sit near the crossover, stay in one channel.
+# Rows of each amplifier, by device name; a tuple is a matched group. The folding
+# sinks and their cascodes sit right under the input pair, so that the two fold
+# nodes, whose poles sit near the crossover, stay in one channel.
 ROWS = [
     ["bias_n", "bias_p_sink", "cascode_p_sink", "stack_p_sink", "cascode_n_diode", "floating_mirror_n",
      "class_ab_n", "stack_n_floating", "stack_n_output", "output_n", "clamp_bias_n", "clamp_cascode_n",
@@ -211,10 +212,9 @@ def with_columns(order, pitch):
     return result
 
 
-# Guard rings
+# Taps and guard rings
 
 TAP_WIDTH = rules.LICON + 2 * rules.TAP_LICON_ENCLOSURE
-
 TAP_CONTACT_PITCH = rules.LICON + rules.LICON_SPACING
 
 # Tap li reaches metal at least this often, so that no tap is kilohms from its rail
@@ -233,7 +233,7 @@ def ring_widths(kind):
 
 
 def tap_line(canvas, kind, x1, y1, x2, y2, li=True):
-    """A tap of li without metal from (x1, y1) to (x2, y2), either wide or tall."""
+    """A tap from (x1, y1) to (x2, y2), either wide or tall, with licons and, unless told not to, its li."""
     canvas.box("tap", x1, y1, x2, y2)
     implant = "psdm" if kind == "p" else "nsdm"
     grow = rules.PSDM_TAP_ENCLOSURE

@@ -153,6 +153,10 @@ A size that the rules or the kit's models do not allow is refused with a ValueEr
 
 `luflad.layout.mim` draws a sky130_fd_pr__cap_mim_m3_1 with `mim.draw(canvas, x, y, width, length)`, from the lower-left corner of the capm box and its sides in um (width along x), and returns the capm, met3 bottom plate, met4 top and outline boxes. A side outside 2 to 30 um, the range of the kit's own generator, or off the 5 nm grid is refused with a ValueError, and other met3, via3 and capm must be kept `mim.keepout()` (1.2 um, capm.2b) from the bottom plate. `mim.capacitance(width, length, corner)` gives the kit model's capacitance from the coefficients in `libs.tech/ngspice`, and Magic's extraction reads about 4% more, because it also counts the met4 over the bottom plate, which the capm shields in silicon.
 
+### Amplifiers
+
+`luflad.layout.opamp` draws `opamp_a0`, `opamp_a1` and `opamp_a2` from the netlist that `luflad.amplifier` builds from the size table, the same netlist that `cells/opamp.py` writes as the schematics, so a change of size is made in one place and `make layout schematics` carries it to both. The rows, matched groups, rings and routing are in `doc/amplifiers.md` (Layout). The generator stops with a ValueError that names the device or net when the floorplan leaves out a device of the netlist, a matched pair has an odd count of units, or a terminal finds no free place to its track.
+
 ### Switch bank
 
 `switch_bank` steers each leg of the ladder to S or to G. It is drawn from the size table in `luflad/switch_sizes.py`, which `cells/switch_bank.py` also reads to write the schematic.
