@@ -43,7 +43,7 @@ Each amplifier is drawn in four rows, with the channels that join them between t
 
 The input pair, the folding sinks and the top mirror are each drawn as units in ABBA order with a dummy at each end, so that each side's centroid is the pair's. The input units have two fingers that share one drain, and the sink and top units one finger. The dummies are tied to the pair's body. The input pair sits in an n-tap ring on its well, VDD in A0 and A1 and the common source in A2, as the schematic ties that well, and in a substrate ring to VSS outside it. The top mirror has the same two rings on VDD, and the sinks a substrate ring. Two n-tap columns cross each input pair between its units, at the same distance from the middle. A0's and A1's fingers of 60 um with taps only above and below them would break the latch-up rule LU.3 (15 um). The generator adds the columns to any ringed group of fingers over 14 um, so A2's pair of 15 um has them too, although it would pass without. Every other part of a row has a substrate strip under it, and each PMOS well an n-tap strip under and over its devices. Each strip and ring reaches its track at least every 10 um, and the rings' sides and columns carry a met1 strap. A device whose finger would be taller than 16 um is drawn with its fingers split, so the three floating PMOS of 32/1 um are two fingers of 16/1 um each, which LVS merges.
 
-The resistor units of a series chain are folded so that each inner node joins two neighbours on the same side, and the spare units of the row are dummies on VSS. The two Miller capacitors sit over the middle of the resistor units on met3 and met4, the one of gate_p under the one of gate_n. Each capacitor's met4 top plate is on its output gate and its met3 bottom plate on its nulling resistor, so that the plate nearer the substrate hangs on the lower impedance. The spare resistor units are dummies, shorted on met1 and tied to the substrate strip under them.
+The resistor units of a series chain are folded so that each inner node joins two neighbours on the same side. The two Miller capacitors sit over the middle of the resistor units on met3 and met4, the one of gate_p under the one of gate_n. Each capacitor's met4 top plate is on its output gate and its met3 bottom plate on its nulling resistor, so that the plate nearer the substrate hangs on the lower impedance. The spare resistor units are dummies, shorted on met1 and tied to the substrate strip under them.
 
 Every net holds one met2 track in a channel. A source or gate reaches its track on a met1 stub, a drain or a capacitor plate on a met3 stub. A net that uses more than one channel, and every port, climbs a met3 spine in the column right of the rows. The ports leave on met3 at the top edge of the cell. The rows, units and channels come from the size table, so a new size is drawn by `make layout` without new coordinates. The router stops with an error that names the net when a stub finds no free place.
 
@@ -57,7 +57,7 @@ The three cells take seven to nine times the plan's 45 x 45 um each. The 60 um i
 
 ## Offset
 
-The three offset-sigma rows are missed on the schematic, and each has an open row in `signoff/pending`. Over signoff's 40 samples at tt, 27 C, 1.8 V, A0, A1 and A2 read 0.629, 0.571 and 1.435 mV against their targets of 0.5, 0.5 and 1 mV. The systematic offsets are met, within 0.13 mV at all 30 points.
+The three offset-sigma rows are missed, and each has an open row in `signoff/pending`. Over signoff's 40 samples at tt, 27 C, 1.8 V, the schematics of A0, A1 and A2 read 0.629, 0.571 and 1.435 mV against their targets of 0.5, 0.5 and 1 mV, and the drawn cells 0.598, 0.571 and 1.700 mV (`doc/runs.md`, "Amplifiers drawn"). The systematic offsets are met, within 0.13 mV at all 30 points.
 
 The input-referred offset of A0 and A1 is the sum in quadrature of three groups of devices. Each share below uses the kit's own threshold coefficient from `models_global.spice`.
 
