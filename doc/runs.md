@@ -420,7 +420,7 @@ With wire resistance and KLU, the amplifier bench was run at all 30 points on th
 
 Every amplifier run falls into gmin stepping in each power-up operating point: the bench's first `op` and the one that each `ac` solves again, eight a run. The operating point with PD high converges directly. From the models' cold start, Newton settles with a fold cascode's top mirror near 0 V and the output above VDD. A reduced circuit, the folded cascode with ideal bias and its output looped to INP, still stalls, and converges once the NMOS cascodes are shorted or the top gates moved to the summing side. A PD inverter of 0.42/0.25 um changed nothing at the 31 points tried, longer or wider cascodes and top devices changed nothing in runs of one amplifier at tt, and neither did `.nodeset` on the fold, mirror and gate nodes of the drawn cells at tt. This is why the offsets, whose 40 samples need only the operating point, have a bench of their own (`benches/amplifier_offsets.sp`).
 
-A second search, on schematics in a copy of the tree, found no change of the circuit that helps. Start-up pulls on mirror_high (an NMOS of 1/1 um from VDD or a PMOS to VSS, gated by bias_p) left all 31 runs of both benches stepping, with every row within 0.01% of the committed design. Resistors across the fold nodes, the top mirror or the output gates, a smaller input pair, and ideal stand-ins for the bias lines and the class-AB control did not help either. Only a 100 kOhm leak from every node converged, at a cost in DC gain far past the rows' margin. The last Newton iterates jump by tens of volts rather than settling in a false state. A textbook two-stage Miller amplifier of the kit's devices as a follower also steps at all 31 points, and converges in 3 to 4 iterations when ngspice's own BSIM4 replaces the kit's models, so the cause lies in the high-gain loops around weak-inversion devices under the kit's models, not in this amplifier. Newton converges only from within about 50 mV of the solution. Nodesets on 49 named nets (14 a amplifier and 7 in the bias), taken from the schematic's own operating point at the same point and rounded to 10 mV, removed the stepping at all 31 points and in 40 mismatch samples at tt (6 to 13 iterations an operating point, the same figures). Rounded to 200 mV, or taken from another corner, they did not. A bench that seeds each point from a committed table of its own nodesets is the way open to a cheaper operating point, and to wire resistance in CI.
+A second search, on schematics in a copy of the tree, found no change of the circuit that helps. Start-up pulls on mirror_high (an NMOS of 1/1 um from VDD or a PMOS to VSS, gated by bias_p) left all 31 runs of both benches stepping, with every row within 0.01% of the committed design. Resistors across the fold nodes, the top mirror or the output gates, a smaller input pair, and ideal stand-ins for the bias lines and the class-AB control did not help either. Only a 100 kOhm leak from every node converged, at a cost in DC gain far past the rows' margin. The last Newton iterates jump by tens of volts rather than settling in a false state. A textbook two-stage Miller amplifier of the kit's devices as a follower also steps at all 31 points, and converges in 3 to 4 iterations when ngspice's own BSIM4 replaces the kit's models, so the cause lies in the high-gain loops around weak-inversion devices under the kit's models, not in this amplifier. Newton converges only from within about 50 mV of the solution. Nodesets on 49 named nets (14 in each amplifier and 7 in the bias), taken from the schematic's own operating point at the same point and rounded to 10 mV, removed the stepping at all 31 points and in 40 mismatch samples at tt (6 to 13 iterations an operating point, the same figures). Rounded to 200 mV, or taken from another corner, they did not. A bench that seeds each point from a committed table of its own nodesets is the way open to a cheaper operating point, and to wire resistance in CI.
 
 ## Listed misses
 
