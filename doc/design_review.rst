@@ -361,7 +361,7 @@ Rows L-1 to L-9 come from one reviewer who had no part in the drawing and was gi
      - The sinks and their cascodes were moved right under the input pair and the input units share their drains, which took the fold wiring from 225 to 140 fF, and A0 took a second nulling unit. Not done: a second unit in the cascode branch, or fold tracks spaced apart, which the reviewer proposes.
      - ``target_a0_phase_margin``, ``target_a1_phase_margin`` and ``target_a2_phase_margin`` on the drawn cells at all 30 points, and the study ``a1_heavy_s`` with S at 8.5 pF and the bench's CF of 2.5 pF at all 30 points (``doc/runs.md``, "Amplifiers drawn"). Both are run with the bias as a schematic.
    * - L-2
-     - A0 and A1 took 16,880 um2 each and A2 13,418 um2 when reviewed, 47,178 um2 together, against the plan's 45 x 45 um each and the block's stretch row of 30,000 um2 (``vga6:spec:area``). The A0 and A1 input pair alone, with its rings, takes about 3,900 um2, so the plan's 45 x 45 um was never reachable.
+     - A0 and A1 took 16,880 um2 each and A2 13,418 um2 when reviewed, 47,178 um2 together, against the plan's 45 x 45 um each and the block's stretch row of 30,000 um2 (``vga6:spec:area``). In the drawing of 1bc4e63 the A0 and A1 input pair alone, with its rings and columns, takes 64.73 x 65.08 um (4,212 um2, its element's outline in ``luflad.layout.opamp``), more than the plan's 45 x 45 um (2,025 um2) for a whole amplifier.
      - high
      - Not done: a drawing in two dimensions, with the resistors and capacitors beside the input pair and the sink and PMOS rows folded, aiming at about 6,000 um2 each. The rings of L-4 took the cells to 18,207, 18,484 and 14,351 um2.
      - The cells' ``area_um2`` figures of the sign-off run. The stretch row ``vga6:spec:area`` is judged on the block, which is not built.

@@ -260,7 +260,7 @@ SIGNAL_PATH = ROOT / "benches" / "studies" / "signal_path.sp"
 RESPONSE_DECKS = {
     "amplifiers": (BENCH, "* A1's closed loop and the whole path, from VIN", "alter vin ac = 0",
                    {"loop": "a1_peaking_db", "path": "path_peaking_db", "bandwidth": "path_bw_mhz",
-                    "capacitance": "s_capacitance_pf"}),
+                    "capacitance": "s_capacitance_pf", "a2_capacitance": "a2_s_capacitance_pf"}),
     "a1_heavy_s": (HEAVY_S, "* A1's closed loop and the whole path, from VIN", "alter vin ac = 0",
                    {"loop": "a1_peaking_db", "path": "path_peaking_db", "bandwidth": "path_bw_mhz"}),
     "signal_path": (SIGNAL_PATH, "* Transfer from VIN", "print gain_low bw_mhz peaking_db",
@@ -391,6 +391,8 @@ def test_path_lines_on_a_known_loop(tmp_path, ngspice, deck, case):
     assert printed[names["bandwidth"]] == pytest.approx(bandwidth / 1e6, rel=BANDWIDTH_TOLERANCE)
     if "capacitance" in names:
         assert printed[names["capacitance"]] == pytest.approx(1e12 * sum(S_BRANCHES.values()), rel=1e-3)
+    if "a2_capacitance" in names:
+        assert printed[names["a2_capacitance"]] == pytest.approx(1e12 * S_BRANCHES["vsense_a2_s"], rel=1e-3)
 
 
 @pytest.mark.parametrize("total", [8.5e-12, 6.0e-12])

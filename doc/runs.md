@@ -412,7 +412,7 @@ Neither point is under 2.4 MHz or over 1 dB, so CF and the sizes stay. A2's inpu
 
 With `parasitics = "rc"` Magic gave the first drawing of A1 2,086 resistors and 1,122 capacitors, 933 of the resistors on VSS and 431 on VDD. Each device's body terminal is its own node, and extresist joins them and the tap contacts in a mesh of resistors from 0.09 ohm to 1.6e12 ohm. One run of the amplifier bench at tt, 27 C, 1.8 V then took 150 s of ngspice analysis time, against 9.3 s with capacitance alone, with the same 849 Newton iterations in its first operating point (12.1 s against 0.82 s). Moving the tap contacts 2 um apart took the count to 2,278. At 150 s a run, the amplifiers' 31 bench runs alone would take about 78 core-minutes, so the cells are extracted with capacitance alone, and row L-10 of `doc/design_review.rst` holds it open. In that rc run the offsets moved by +8.4, +8.4 and +23.6 uV and the supply current by -2.56 uA against capacitance alone.
 
-Redrawing the taps does not close the gap. With one licon every 10 um, one pad a strip and no ring straps, a drawing that stays clean in DRC (LU.2 and LU.3 included) and LVS, the bench took 90 to 110 s against 160 to 175 s for the drawing of 1bc4e63, run in a copy of the tree. Removing the cells' capacitors from the extracted netlist by hand took the first operating point from 10.8 to 3.0 s, and merging VSS and VDD into one node each to 3.7 s, so the coupling capacitors on the many pieces of each net carry most of the cost. ngspice's KLU solver (`.options klu`) gave the same printed figures as its default solver, to every printed digit, and took a run of the committed drawing to 54.5 s.
+Redrawing the taps does not close the gap. With one licon every 10 um, one pad a strip and no ring straps, a drawing that stays clean in DRC (LU.2 and LU.3 included) and LVS, the bench took 90 to 110 s against 160 to 175 s for the drawing of 1bc4e63, run in a copy of the tree. On the first drawing, removing the cells' capacitors from the extracted netlist took the first operating point from 10.8 to 3.0 s, and merging VSS and VDD into one node each to 3.7 s, so the coupling capacitors on the many pieces of each net carry most of the cost. ngspice's KLU solver (`.options klu`) took a run of the drawing of 1bc4e63 to 54.5 s. On the first drawing with wire resistance, at tt, 27 C, 1.8 V, its figures agreed with the default solver's within 1e-6 of their value (a0_gain_db 84.96148 against 84.96146 dB, a2_gain_db 98.09798 against 98.09789 dB), and with capacitance alone the figures signoff prints agreed in all five digits.
 
 With wire resistance and KLU, the amplifier bench was run at all 30 points on the drawing of 1bc4e63, in a copy of the tree whose `signoff/vga6.toml` gave the three cells `parasitics = "rc"` and `[spice]` `options = "klu"`, with `-j 6`. Against capacitance alone, A0's and A1's gain-bandwidths read 0.24 to 0.44 MHz lower and A2's 0.03 MHz lower, the phase margins -0.97 to +0.35 degrees apart, and the DC gains 0.50 to 1.95 dB lower. Every row still held, with least figures of 14.596, 14.367 and 5.354 MHz, 64.73, 62.00 and 64.06 degrees, and 77.13, 78.28 and 78.18 dB. A run took 64 s, with six runs sharing the machine. The offset bench in the same copy is not usable with KLU. Source stepping failed in 14 of its 31 runs, a run at sf, -40 C, 1.98 V fell to a transient operating point with a singular matrix and was stopped after 3.5 minutes, and the power-down current read 52 uA at tt, 27 C, 1.8 V against 0.011 uA. So the configuration keeps ngspice's default solver.
 
