@@ -9,7 +9,9 @@ The block is not assembled yet. Today the R-2R ladder, the switch bank, the thre
 ## Block diagram
 
 ```
-          RIN            RF0                     RF
+                                                 CF
+                                         +-------||-------+
+          RIN            RF0             |       RF       |
   VIN ---/\/\---+--------/\/\---+ VT     +------/\/\------+
                 |               |        |                |
                S0 --|-\  A0     |       S --|-\   A1      +--- VOUT
@@ -33,6 +35,7 @@ The block is not assembled yet. Today the R-2R ladder, the switch bank, the thre
 | A0 | Inverting input stage around VX. Its output VT = VX + VCM - VIN feeds the ladder |
 | S0 | A0's inverting input |
 | A1 | Transimpedance output stage. Its inverting input S is the ladder's virtual ground, and RC lifts VOUT to VCM |
+| CF | 2.5 pF across RF, two sky130_fd_pr__cap_mim_m3_1 of 25 um a side in parallel. A1 needs it for its phase margin |
 | A2 | Follower of S that drives G, so that the legs steered to G see the same potential as those on S |
 | S, G | The switch bank's two buses: the legs whose code bit is 1 go to S, the others and the termination to G |
 
